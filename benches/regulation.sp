@@ -1,0 +1,42 @@
+Gielift regulation: output precharged, photodiode load {iload}
+.include $ROOT/spice/gielift.spice
+.param precharge=4.95
+.csparam load={iload}
+
+xdut vdd 0 clk en vref test_en vhv atest trip gielift
+
+* supply and inputs, each through its source impedance
+vdd vdd 0 {vdd}
+vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clk_drive clk 50
+ven en_drive 0 pulse(0 {vdd} 2.2u 5n 5n 1 2)
+ren en_drive en 1k
+vref vref_drive 0 1.0
+rref vref_drive vref 1k
+vtest test_drive 0 0
+rtest test_drive test_en 1k
+
+* photodiode, ATEST load and the sequencer's TRIP input
+cpd vhv 0 2p
+bpd vhv 0 i={iload}*(1-exp(-max(v(vhv),-0.2)/0.026))
+catest atest 0 10p
+ratest atest 0 1G
+ctrip trip 0 10f
+
+* clock parked with PH1 high until EN rises, so odd nodes start high
+.ic v(vhv)={precharge} v(xdut.xpump.n1)={vdd+0.75} v(xdut.xpump.n2)={vdd+0.75}
++ v(xdut.xpump.n3)={vdd+2.3} v(xdut.xpump.n4)={vdd+2.3} v(xdut.xpump.n5)={precharge+0.6}
++ v(xdut.tap)={precharge/5} v(atest)=1.0
+
+.control
+set num_threads=1
+save vhv en trip atest xdut.ph1 xdut.ph2 xdut.ph1b xdut.tap i(vdd) xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n3 xdut.xpump.n4 xdut.xpump.n5
+* three limit cycles at no load take about 180 us at ff_hot
+if load < 0.5e-6
+  tran 2n 260u
+else
+  tran 2n 100u
+end
+write regulation.raw
+.endc
+.end

@@ -1,0 +1,33 @@
+Gielift test mode: regulating, ATEST load at 0 V, TEST_EN rises at 30 us
+.include $ROOT/spice/gielift.spice
+.param precharge=4.95
+
+xdut vdd 0 clk en vref test_en vhv atest trip gielift
+
+vdd vdd 0 {vdd}
+vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clk_drive clk 50
+ven en_drive 0 pulse(0 {vdd} 2.2u 5n 5n 1 2)
+ren en_drive en 1k
+vref vref_drive 0 1.0
+rref vref_drive vref 1k
+vtest test_drive 0 pwl(0 0 30u 0 30.005u {vdd})
+rtest test_drive test_en 1k
+
+cpd vhv 0 2p
+bpd vhv 0 i=1u*(1-exp(-max(v(vhv),-0.2)/0.026))
+catest atest 0 10p
+ratest atest 0 1G
+ctrip trip 0 10f
+
+.ic v(vhv)={precharge} v(xdut.xpump.n1)={vdd+0.75} v(xdut.xpump.n2)={vdd+0.75}
++ v(xdut.xpump.n3)={vdd+2.3} v(xdut.xpump.n4)={vdd+2.3} v(xdut.xpump.n5)={precharge+0.6}
++ v(xdut.tap)={precharge/5} v(atest)=0
+
+.control
+set num_threads=1
+save vhv en trip atest xdut.ph1 xdut.ph2 xdut.ph1b xdut.tap xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n3 xdut.xpump.n4 xdut.xpump.n5
+tran 2n 200u
+write testmode.raw
+.endc
+.end

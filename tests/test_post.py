@@ -1,0 +1,167 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from conftest import CASES
+from gielift import post
+from gielift.waves import MeasureError
+
+VDD = 1.8
+STEP = 1e-9
+# drops of switches 1 to 5 at the end of their transfers, in volts
+DROPS = [0.05, 0.12, 0.08, 0.02, 0.10]
+
+
+def phase(t, starts, high_from, high_to):
+    """1 where t - start lies in [high_from, high_to) for any start, with 2 ns linear edges."""
+    v = np.zeros_like(t)
+    for start in starts:
+        rise, fall = start + high_from, start + high_to
+        v = np.maximum(v, np.clip(np.minimum((t - rise) / 2e-9, (fall - t) / 2e-9), 0, 1))
+    return v
+
+
+def pump_waves(t, bursts):
+    """Phases that park PH1 high, with one kick (PH1 rising) at each burst time."""
+    low = phase(t, bursts, -0.5e-6, 0.0)             # PH1 low for the half period before each kick
+    ph1 = VDD * (1 - low)
+    ph2 = VDD * phase(t, bursts, -0.48e-6, -0.02e-6)
+    lows = [1.75]
+    for drop in DROPS[1:]:
+        lows.append(lows[-1] + VDD - drop)
+    nodes = {"vdd": np.full_like(t, VDD)}
+    for k, level in enumerate(lows, start=1):
+        nodes[f"xdut.xpump.n{k}"] = level + (ph1 if k % 2 else ph2)
+    return ph1, ph2, nodes
+
+
+def common(t, ph1, ph2, nodes):
+    waves = {"time": t, "xdut.ph1": ph1, "xdut.ph2": ph2, "xdut.ph1b": VDD - ph1}
+    waves.update(nodes)
+    # well selectors: each well at the higher of its switch's two nodes
+    waves["xdut.xpump.g1"] = np.full_like(t, -1.0)
+    waves["xdut.xpump.g2"] = np.full_like(t, 2.0)
+    waves["xdut.xpump.w1"] = np.maximum(nodes["vdd"], nodes["xdut.xpump.n1"])
+    waves["xdut.xpump.w2"] = np.maximum(nodes["xdut.xpump.n1"], nodes["xdut.xpump.n2"])
+    waves["xdut.xpump.n5"] = nodes["xdut.xpump.n5"]
+    return waves
+
+
+def sawtooth(t, kicks, top, depth, period):
+    """top at each kick, falling linearly by depth over one period; kicks must cover t."""
+    last = np.asarray(kicks)[np.searchsorted(kicks, t, side="right") - 1]
+    return top - depth * (t - last) / period
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    for name in ("cells.spice", "run.sp"):
+        shutil.copy(CASES / "run" / name, tmp_path / name)
+    return tmp_path
+
+
+def regulation_waves():
+    t = np.arange(0, 100e-6 + STEP / 2, STEP)
+    bursts = np.arange(5e-6, 100e-6, 10e-6)
+    ph1, ph2, nodes = pump_waves(t, bursts)
+    vhv = sawtooth(t, np.concatenate(([-5e-6], bursts)), 5.1, 0.1, 10e-6)
+    waves = common(t, ph1, ph2, nodes)
+    waves.update({"vhv": vhv, "i(vdd)": np.full_like(t, -12e-6)})
+    return waves
+
+
+def test_regulation_figures(run_folder, raw_writer):
+    raw_writer(run_folder / "regulation.raw", regulation_waves())
+    result = post.figures("regulation", run_folder, VDD, 1e-6)
+    assert result["vhv_mean_v"] == pytest.approx(5.05, abs=2e-4)
+    assert result["vhv_pp_mv"] == pytest.approx(100, abs=0.5)
+    assert result["switch_drop_mv"] == pytest.approx(120, abs=0.5)
+    assert result["idd_ua"] == pytest.approx(12, rel=1e-6)
+    assert result["efficiency_pct"] == pytest.approx(100 * 5.05e-6 / (VDD * 12e-6), rel=1e-3)
+    # xs1: gate at -1 V against its drain n1, which peaks at 3.55 V
+    assert result["gate_max_v"] == pytest.approx(4.55, abs=1e-3)
+
+
+def test_regulation_switch_drop_takes_the_worst_switch_in_either_order(run_folder, raw_writer):
+    global DROPS
+    saved = DROPS
+    try:
+        DROPS = saved[::-1]
+        raw_writer(run_folder / "regulation.raw", regulation_waves())
+        assert post.figures("regulation", run_folder, VDD, 1e-6)["switch_drop_mv"] == pytest.approx(120, abs=0.5)
+    finally:
+        DROPS = saved
+
+
+def startup_waves(final):
+    t = np.arange(0, 260e-6 + STEP / 2, STEP)
+    ramp_end = 105e-6
+    running = np.arange(5.5e-6, ramp_end, 1e-6)
+    bursts = np.arange(ramp_end, 260e-6, 10e-6)
+    ph1, ph2, nodes = pump_waves(t, np.concatenate((running, bursts)))
+    vhv = np.where(t < 5e-6, 0.0, final * (t - 5e-6) / 100e-6)
+    regulated = sawtooth(t, bursts, final + 0.05, 0.1, 10e-6)
+    vhv = np.where(t >= ramp_end, regulated, vhv)
+    waves = common(t, ph1, ph2, nodes)
+    trip = np.zeros_like(t)
+    trip[(t > 106e-6) & (t < 110e-6)] = VDD
+    waves.update({"vhv": vhv, "en": np.where(t < 5e-6, 0.0, VDD), "trip": trip})
+    return waves
+
+
+def test_startup_time_from_enable_to_98_percent(run_folder, raw_writer):
+    raw_writer(run_folder / "startup.raw", startup_waves(5.0))
+    result = post.figures("startup", run_folder, VDD, None)
+    assert result["final_mean_v"] == pytest.approx(5.0, abs=1e-3)
+    # 4.9 V is crossed 98 us into the ramp
+    assert result["startup_us"] == pytest.approx(98.0, abs=0.05)
+    assert result["trip_vhv_v"] == pytest.approx(5.04, abs=2e-3)
+    assert result["junction_forward_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_startup_settling_at_the_wrong_voltage_gives_no_time(run_folder, raw_writer):
+    raw_writer(run_folder / "startup.raw", startup_waves(4.0))
+    with pytest.raises(MeasureError, match="outside"):
+        post.figures("startup", run_folder, VDD, None)
+
+
+def test_startup_reports_a_well_below_its_drain(run_folder, raw_writer):
+    waves = startup_waves(5.0)
+    dip = (waves["time"] > 50e-6) & (waves["time"] < 51e-6)
+    waves["xdut.xpump.w2"] = np.where(dip, waves["xdut.xpump.w2"] - 0.3, waves["xdut.xpump.w2"])
+    raw_writer(run_folder / "startup.raw", waves)
+    assert post.figures("startup", run_folder, VDD, None)["junction_forward_v"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_missing_raw_file_fails(run_folder, capsys):
+    assert post.main(["regulation", "--dir", str(run_folder), "--vdd", "1.8", "--iload", "1e-6"]) == 1
+    assert "regulation.raw" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(run_folder, raw_writer):
+    (run_folder / "cells.spice").unlink()
+    raw_writer(run_folder / "regulation.raw", regulation_waves())
+    with pytest.raises(FileNotFoundError):
+        post.figures("regulation", run_folder, VDD, 1e-6)
+
+
+def test_garbled_raw_fails(run_folder, capsys):
+    shutil.copy(CASES / "garbled.raw", run_folder / "regulation.raw")
+    assert post.main(["regulation", "--dir", str(run_folder), "--vdd", "1.8", "--iload", "1e-6"]) == 1
+    assert "garbled variable line" in capsys.readouterr().err
+
+
+def test_main_prints_figures(run_folder, raw_writer, capsys):
+    raw_writer(run_folder / "regulation.raw", regulation_waves())
+    assert post.main(["regulation", "--dir", str(run_folder), "--vdd", "1.8", "--iload", "1e-6"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "vhv_mean_v = 5.05" in lines
+    assert "switch_drop_mv = 120" in lines
+
+
+def test_main_needs_its_inputs(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_ILOAD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit):
+        post.main(["regulation"])

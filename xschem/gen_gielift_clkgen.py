@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Write xschem/gielift_clkgen.sch from the device list below."""
+
+import sys
+from pathlib import Path
+
+FET_PINS = {
+    "nfet_01v8": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "pfet_01v8": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
+}
+FET_TEMPLATE = (
+    'ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'
+    'pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
+    'as="\'int((nf+2)/2) * W/nf * 0.29\'"\n'
+    'ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
+    'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'"\n'
+    "sa=0 sb=0 sd=0"
+)
+
+PORTS = [
+    ("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "CLK"), ("ipin", "EN"),
+    ("ipin", "RUN"), ("opin", "PH1"), ("opin", "PH2"), ("opin", "PH1B"),
+]
+
+COLUMN = 360
+ROW = 260
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = []
+        self.labels = 0
+        self.devices = {"M": 0, "R": 0, "C": 0}
+        self.row = 0
+        self.column = 0
+
+    def label(self, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+
+    def text(self, x, y, words, size=0.2):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def place(self):
+        x = 200 + self.column * COLUMN
+        y = -200 - self.row * ROW
+        self.column += 1
+        return x, y
+
+    def new_row(self, title):
+        if self.column or self.row:
+            self.row += 1
+        self.column = 0
+        if title:
+            self.text(60, -200 - self.row * ROW - 110, title, 0.35)
+
+    def fet(self, kind, drain, gate, source, width, length=0.15, fingers=1, note=""):
+        self.devices["M"] += 1
+        name = f"M{self.devices['M']}"
+        x, y = self.place()
+        body = "VSS" if kind == "nfet_01v8" else "VDD"
+        attributes = (
+            f"name={name}\nW={width:g}\nL={length:g}\nnf={fingers}\nmult=1\n"
+            f"{FET_TEMPLATE}\nmodel={kind}\nspiceprefix=X"
+        )
+        self.lines.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{{attributes}\n}}")
+        nets = {"D": drain, "G": gate, "S": source, "B": body}
+        for pin, (dx, dy) in FET_PINS[kind].items():
+            self.label(x + dx, y + dy, nets[pin])
+        if note:
+            self.text(x + 60, y + 40, note, 0.18)
+
+    def resistor(self, plus, minus, length, note=""):
+        self.devices["R"] += 1
+        x, y = self.place()
+        attributes = f"name=R{self.devices['R']}\nL={length:g}\nmodel=res_xhigh_po_0p69\nspiceprefix=X\nmult=1"
+        self.lines.append(f"C {{sky130_fd_pr/res_xhigh_po_0p69.sym}} {x} {y} 0 0 {{{attributes}\n}}")
+        self.label(x, y - 30, plus)
+        self.label(x, y + 30, minus)
+        self.label(x - 20, y, "VSS")
+        if note:
+            self.text(x + 40, y + 40, note, 0.18)
+
+    def mim(self, top, bottom, width, length, note=""):
+        self.devices["C"] += 1
+        x, y = self.place()
+        attributes = f"name=C{self.devices['C']} model=cap_mim_m3_1 W={width:g} L={length:g} MF=1 spiceprefix=X"
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{{attributes}}}")
+        self.label(x, y - 30, top)
+        self.label(x, y + 30, bottom)
+        if note:
+            self.text(x + 40, y + 40, note, 0.18)
+
+    def wire_load(self, net, farads):
+        self.devices["C"] += 1
+        x, y = self.place()
+        self.lines.append(
+            f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=C{self.devices['C']}\nm=1\nvalue={farads}\n"
+            'footprint=1206\ndevice="ceramic capacitor"}')
+        self.label(x, y - 30, net)
+        self.label(x, y + 30, "VSS")
+        self.text(x + 30, y + 40, "est. wire", 0.18)
+
+    # gates
+
+    def inverter(self, a, y, wn, wp, ln=0.15, lp=0.15, nfn=1, nfp=1, note=""):
+        self.fet("pfet_01v8", y, a, "VDD", wp, lp, nfp, note)
+        self.fet("nfet_01v8", y, a, "VSS", wn, ln, nfn)
+
+    def nand(self, inputs, y, wn, wp, tag, note=""):
+        for a in inputs:
+            self.fet("pfet_01v8", y, a, "VDD", wp, note=note)
+            note = ""
+        chain = [y] + [f"{tag}_stack{k}" for k in range(1, len(inputs))] + ["VSS"]
+        for k, a in enumerate(inputs):
+            self.fet("nfet_01v8", chain[k], a, chain[k + 1], wn)
+
+    def nor(self, inputs, y, wn, wp, tag, note=""):
+        chain = ["VDD"] + [f"{tag}_stack{k}" for k in range(1, len(inputs))] + [y]
+        for k, a in enumerate(inputs):
+            self.fet("pfet_01v8", chain[k + 1], a, chain[k], wp, note=note)
+            note = ""
+        for a in inputs:
+            self.fet("nfet_01v8", y, a, "VSS", wn)
+
+    def transmission_gate(self, a, y, on_high, on_low, width=0.42, note=""):
+        self.fet("nfet_01v8", y, on_high, a, width, note=note)
+        self.fet("pfet_01v8", y, on_low, a, width)
+
+    def flip_flop(self, d, name):
+        """Falling-edge master-slave flip-flop, Q on <name>_q."""
+        master, slave = f"{name}_master", f"{name}_slave"
+        self.new_row(f"{name.upper()} retiming flip-flop, samples on the falling CLK edge")
+        self.transmission_gate(d, master, "clk_int", "clk_n", note="minimum size, 1.2 fF clock load each")
+        self.inverter(master, f"{master}_n", 0.42, 0.84)
+        self.inverter(f"{master}_n", f"{master}_fb", 0.42, 0.42, 1.0, 1.0, note="L=1 keeper, overridden by the input gate")
+        self.transmission_gate(f"{master}_fb", master, "clk_n", "clk_int")
+        self.new_row("")
+        self.transmission_gate(f"{master}_n", slave, "clk_n", "clk_int")
+        self.inverter(slave, f"{name}_q", 0.42, 0.84)
+        self.inverter(f"{name}_q", f"{slave}_fb", 0.42, 0.42, 1.0, 1.0, note="L=1 keeper")
+        self.transmission_gate(f"{slave}_fb", slave, "clk_int", "clk_n")
+
+    def driver(self, a, y, tag, final_n, final_p, note):
+        """Four-stage taper, output in phase with the input."""
+        self.inverter(a, f"{tag}_drive1", 1, 2.5, note="taper 1")
+        self.inverter(f"{tag}_drive1", f"{tag}_drive2", 4, 10, nfn=2, nfp=2, note="taper x4")
+        self.inverter(f"{tag}_drive2", f"{tag}_drive3", 12, 30, nfn=4, nfp=6, note="taper x3")
+        self.inverter(f"{tag}_drive3", y, final_n, final_p, nfn=int(final_n / 4), nfp=int(final_p / 5), note=note)
+
+    def feedback(self, phase, late, resistor_length, cap_side):
+        """Phase sensed at the driver output and delayed by an RC."""
+        sense, node = f"{phase.lower()}_sense", f"{phase.lower()}_rc"
+        self.inverter(phase, sense, 0.42, 0.84, note="senses the phase at the load")
+        self.resistor(sense, node, resistor_length, note=f"0.69x{resistor_length:g}: about 90k, sets the dead time")
+        self.mim(node, "VSS", cap_side, cap_side, note=f"{cap_side:g}x{cap_side:g} MIM: about 0.2 pF")
+        self.inverter(node, late, 0.42, 0.84, 0.5, 0.5, note="L=0.5 limits crowbar on the slow RC edge")
+
+    def write(self, path):
+        header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        ports = []
+        for k, (kind, net) in enumerate(PORTS):
+            ports.append(f"C {{devices/{kind}.sym}} 60 {-200 + 40 * k} 0 0 {{name=p{k + 1} lab={net}}}")
+        note = "T {Generated by gen_gielift_clkgen.py, edit the script and not this file} 60 -2000 0 0 0.4 0.4 {}"
+        # xschem orders the subcircuit pins by the port instances, so they come first
+        Path(path).write_text("\n".join(header + [note] + ports + self.lines) + "\n")
+
+
+def build():
+    sheet = Sheet()
+
+    sheet.new_row("Clock input")
+    sheet.inverter("CLK", "clk_n", 1, 2, note="1/2: small input load, 3 ns bench edges")
+    sheet.inverter("clk_n", "clk_int", 1, 2, note="drives both flip-flops")
+    sheet.wire_load("CLK", "20f")
+    sheet.wire_load("clk_int", "20f")
+    sheet.wire_load("clk_n", "20f")
+
+    sheet.flip_flop("RUN", "run")
+    sheet.flip_flop("EN", "en")
+
+    # The gate must see the clock fall only after the flip-flops have switched, so a
+    # stop or start at the same edge never leaves a runt at the gate output.
+    sheet.new_row("Clock delay ahead of the gate, longer than clock-to-Q")
+    sheet.inverter("clk_int", "clk_delay1", 0.42, 0.84, 1.0, 1.0, note="L=1 delay stage")
+    sheet.inverter("clk_delay1", "clk_delay2", 0.42, 0.84, 1.0, 1.0, note="L=1 delay stage")
+    sheet.inverter("clk_delay2", "clk_late_n", 0.42, 0.84, 1.0, 1.0, note="L=1 delay stage")
+
+    sheet.new_row("Gate: CLK or not (RUN_q and EN_q)")
+    sheet.nand(["clk_late_n", "run_q", "en_q"], "gate", 1.5, 1, "gate", note="three-input NAND")
+    sheet.inverter("gate", "gate_n", 1, 2)
+    sheet.wire_load("gate", "10f")
+
+    sheet.new_row("Non-overlap NOR pair")
+    sheet.nor(["gate_n", "ph2_late"], "ph1_nor", 1, 4, "ph1_nor", note="PH1 side")
+    sheet.nor(["gate", "ph1_late"], "ph2_nor", 1, 4, "ph2_nor", note="PH2 side")
+
+    sheet.new_row("PH1 driver, 30 pF flying-capacitor load")
+    sheet.driver("ph1_nor", "PH1", "ph1", 40, 100, "40/100: 30 pF edges in about 6 ns")
+    sheet.wire_load("PH1", "150f")
+    sheet.new_row("PH2 driver, 20 pF flying-capacitor load")
+    sheet.driver("ph2_nor", "PH2", "ph2", 28, 70, "28/70: 20 pF edges in about 6 ns")
+    sheet.wire_load("PH2", "100f")
+
+    sheet.new_row("Dead-time feedback from the driver outputs")
+    sheet.feedback("PH1", "ph1_late", 30, 10)
+    sheet.new_row("")
+    sheet.feedback("PH2", "ph2_late", 30, 10)
+
+    # PH1B rises on the gate, a driver delay before PH1 falls, and falls only once
+    # PH1 has passed a high threshold, so it stays nested inside PH1.
+    sheet.new_row("PH1B, nested inside PH1")
+    sheet.inverter("PH1", "ph1_high_n", 0.42, 2, 0.5, 0.15, note="high threshold, waits for PH1 near the rail")
+    sheet.inverter("ph1_high_n", "ph1_high", 0.42, 0.84)
+    sheet.nand(["gate", "ph1_high"], "PH1B", 3, 3, "ph1b", note="3/3: a few hundred fF in about 1 ns")
+    sheet.wire_load("PH1B", "30f")
+
+    return sheet
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_name("gielift_clkgen.sch")
+    build().write(target)
