@@ -13,7 +13,7 @@ all: $(NETLISTS)
 # xschem exits 0 on a missing symbol and only comments it, so that fails here
 build/schematic/%.spice: xschem/%.sch
 	@mkdir -p build/schematic "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/schematic --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }

@@ -27,9 +27,20 @@ def kicks(data, vdd):
 
 
 def transfer_ends(data, vdd, phase, start, stop):
-    """Last instants of each transfer: just before the phase that holds node k-1 high starts to fall."""
-    ends = w.crossings(data["time"], data[phase], 0.95 * vdd, rising=False) - 1e-9
-    return ends[(ends >= start) & (ends <= stop)]
+    """Last instants of each transfer: 1 ns before the phase that holds node k-1 high starts to fall.
+
+    The start of a fall is the last sample at 90% of VDD or above before a falling 50% crossing, so a
+    dip of the phase earlier in its pulse is not taken for an edge.
+    """
+    t, v = data["time"], data[phase]
+    falls = w.crossings(t, v, 0.5 * vdd, rising=False)
+    high = np.nonzero(v >= 0.9 * vdd)[0]
+    ends = []
+    for fall in falls[(falls >= start) & (falls <= stop)]:
+        before = high[t[high] < fall]
+        if before.size:
+            ends.append(t[before[-1]] - 1e-9)
+    return np.array(ends)
 
 
 def switch_drops(data, vdd, start, stop):

@@ -25,7 +25,9 @@ def phase(t, starts, high_from, high_to):
 def pump_waves(t, bursts):
     """Phases that park PH1 high, with one kick (PH1 rising) at each burst time."""
     low = phase(t, bursts, -0.5e-6, 0.0)             # PH1 low for the half period before each kick
-    ph1 = VDD * (1 - low)
+    # a droop to 80% just after each kick, as the flying capacitors take their charge
+    droop = 0.2 * phase(t, bursts, 5e-9, 15e-9)
+    ph1 = VDD * (1 - low - droop)
     ph2 = VDD * phase(t, bursts, -0.48e-6, -0.02e-6)
     lows = [1.75]
     for drop in DROPS[1:]:

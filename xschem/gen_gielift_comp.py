@@ -18,13 +18,13 @@ FET_AREAS = (
 
 # sizes in um
 INPUT = (6, 1)           # per instance, two instances a side
-LOAD = (1.5, 2)           # diode-connected PMOS loads
-CROSS = (2, 2)           # cross-coupled PMOS, width ratio sets the hysteresis
-OUTPUT_P = (1, 2)        # second stage copies of the loads
+LOAD = (6, 0.5)           # diode-connected PMOS loads
+CROSS = (7.8, 0.5)           # cross-coupled PMOS, width ratio sets the hysteresis
+OUTPUT_P = (3, 0.5)        # second stage copies of the loads
 OUTPUT_N = (1, 2)
 BIAS = (1, 4)
 TAIL = (4, 4)
-BIAS_RES = 760.0         # two res_xhigh_po_0p69 units in series
+BIAS_RES = 590.0         # two res_xhigh_po_0p69 units in series
 LOGIC_N = (0.42, 0.15)
 LOGIC_P = (0.84, 0.15)
 
@@ -83,20 +83,20 @@ def main():
     sch.place("sky130_fd_pr/res_xhigh_po_0p69.sym", "res", -80, -200,
               f"name=R2\nL={BIAS_RES}\nmodel=res_xhigh_po_0p69\nspiceprefix=X\nmult=1",
               {"P": "rmid", "M": "vbn", "B": "VSS"})
-    sch.text(-40, -260, "2 x 0.69/760 about 4.8 MOhm: 0.25 uA at tt")
+    sch.text(-40, -260, "2 x 0.69/590 about 3.7 MOhm: 0.3 uA at tt")
     sch.nfet("MBIAS", -100, -100, BIAS, "vbn", "vbn", "VSS", "long for a quiet mirror")
     sch.nfet("MBOFF", -300, -100, LOGIC_N, "vbn", "ENB", "VSS")
-    sch.nfet("MTAIL", 200, 100, TAIL, "tail", "vbn", "VSS", "4 x bias, stays saturated near 0.1 V")
+    sch.nfet("MTAIL", 200, 100, TAIL, "tail", "vbn", "VSS", "4 x bias, saturated with 0.3 V at ss_cold")
 
     # input pair, two instances a side
-    sch.nfet("M1A", 100, 0, INPUT, "outa", "INP", "tail", "12 um2 a side for 3 sigma offset near 10 mV")
+    sch.nfet("M1A", 100, 0, INPUT, "outa", "INP", "tail", "12 um2 a side, 3 sigma offset about 6 mV")
     sch.nfet("M1B", 100, 100, INPUT, "outa", "INP", "tail")
     sch.nfet("M2A", 400, 0, INPUT, "outb", "INN", "tail")
     sch.nfet("M2B", 400, 100, INPUT, "outb", "INN", "tail")
 
     # loads with positive feedback
-    sch.pfet("M3", 100, -200, LOAD, "outa", "outa", "VDD", "long, so its mismatch refers small")
-    sch.pfet("M5", 250, -200, CROSS, "outa", "outb", "VDD", "7/6 of the load gives about 10 mV hysteresis")
+    sch.pfet("M3", 100, -200, LOAD, "outa", "outa", "VDD", "wide and short, keeps headroom at ss_cold")
+    sch.pfet("M5", 250, -200, CROSS, "outa", "outb", "VDD", "1.3 x the load sets 9 to 14 mV of hysteresis")
     sch.pfet("M6", 400, -300, CROSS, "outb", "outa", "VDD")
     sch.pfet("M4", 550, -200, LOAD, "outb", "outb", "VDD")
     sch.pfet("MPRE", 100, -400, LOGIC_P, "outa", "EN", "VDD", "presets the low state before enable")

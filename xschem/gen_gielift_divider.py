@@ -65,7 +65,7 @@ def main():
     side = SPEEDUP_SIDE
     sch.place("sky130_fd_pr/cap_mim_m3_1.sym", "cap", 400, 500,
               f"name=C1 model=cap_mim_m3_1 W={side} L={side} MF=1 spiceprefix=X", {"c0": "TAP", "c1": "VHV"})
-    sch.text(460, 480, f"{side}x{side} about 3 pF: a quarter of the tap load including the ladder's own capacitance")
+    sch.text(460, 480, f"{side}x{side} 2.63 pF: a quarter of the tap load, ladder capacitance included")
 
     sch.place("devices/capa.sym", "capa", 700, 500, f"name=C2\nm=1\nvalue={WIRE_TAP}\nfootprint=1206\ndevice=\"ceramic capacitor\"",
               {"p": "TAP", "m": "VSS"})

@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 # device sizes (W, L, nf)
-SWITCH = (10, 0.5, 2)
-PULL_UP = (1, 0.5, 1)
+SWITCH = (4, 0.5, 2)
+PULL_UP = (6, 0.5, 1)
 PULL_DOWN_FAST = (1, 0.5, 1)
-PULL_DOWN_SLOW = (0.42, 8, 1)
-SELECTOR = (2, 0.5, 1)
+PULL_DOWN_SLOW = (0.42, 20, 1)
+SELECTOR = (6, 0.5, 1)
 DISCHARGE = (0.42, 1, 1)
 OUTPUT = (10, 0.5, 2)
 
@@ -23,10 +23,17 @@ WIRE_OUT = "40f"
 WIRE_PH1 = "250f"
 WIRE_PH2 = "180f"
 WIRE_PH1B = "30f"
+# The combined models have no n-well to substrate diode, so each n-well is a
+# capacitor: about 140 um2 and 48 um of edge at 3 V reverse, from the ps2nw figures
+# of the kit's older ngspice library.
 NWELL_STAGE = "30f"
 NWELL_OUT = "25f"
 DNW_AREA, DNW_PERIM = 80, 36
-PWELL_AREA, PWELL_PERIM = 35, 24
+# The isolated p-well (35 um2, 24 um of edge) is an estimated capacitor, not the
+# kit's pw2dn diode. That level-3 diode stalls ngspice's time step whenever the
+# p-well leads its deep n-well by a few hundred millivolts at a clock edge, and a
+# 20-cycle cold start then ran for over 300 s instead of about 2 s.
+PWELL_JUNCTION = "15f"
 
 FET_TEMPLATE = """name={name}
 W={w}
@@ -94,11 +101,14 @@ class Sheet:
         self.labels("diode", x, y, {"anode": anode, "cathode": cathode})
         self.text(reason, x + 30, y - 10, 0.15)
 
-    def wire(self, name, x, y, net, value, reason="est. wire"):
+    def capacitor(self, name, x, y, plus, minus, value, reason):
         self.lines.append(
             f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-        self.labels("capa", x, y, {"p": net, "m": "VSS"})
+        self.labels("capa", x, y, {"p": plus, "m": minus})
         self.text(f"{value} {reason}", x + 30, y - 10, 0.15)
+
+    def wire(self, name, x, y, net, value, reason="est. wire"):
+        self.capacitor(name, x, y, net, "VSS", value, reason)
 
     def port(self, kind, index, x, y, net):
         self.lines.append(
@@ -122,7 +132,7 @@ def stage(sheet, k):
                "est. n-well to substrate")
 
     sheet.fet("pfet", f"MS{k}", SWITCH, x, 0, here, gate, previous, well,
-              "settles transfer in ~10 ns")
+              "transfer settles, little backward charge")
 
     if k == 1:
         drive, rail, bulk = "PH2", "VSS", "VSS"
@@ -135,7 +145,7 @@ def stage(sheet, k):
         pull_down = PULL_DOWN_SLOW
         reason = "too slow to open the switch in dead time"
     sheet.fet("pfet", f"MP{k}", PULL_UP, x, 200, gate, drive, here, well,
-              "gate back to node in dead time")
+              "turns the switch off as node k-1 falls")
     sheet.fet("nfet", f"MN{k}", pull_down, x, 400, gate, drive, rail, bulk, reason)
 
     sheet.fet("pfet", f"MA{k}", SELECTOR, x + 400, 0, well, here, previous, well,
@@ -148,9 +158,8 @@ def stage(sheet, k):
                   well, "ladder follows VHV down when parked")
 
     if k >= 3:
-        sheet.diode(f"Dpw{k}", "model__parasitic__diode_pw2dn", x + 800, 0,
-                    f"n{k - 2}", f"well{k - 1}", PWELL_AREA, PWELL_PERIM,
-                    f"isolated p-well {PWELL_AREA} um2 into deep n-well")
+        sheet.capacitor(f"Cpw{k}", x + 800, 0, f"n{k - 2}", f"well{k - 1}",
+                        PWELL_JUNCTION, "est. isolated p-well to deep n-well")
         sheet.diode(f"Ddn{k}", "model__parasitic__diode_ps2dn", x + 800, 250,
                     "VSS", f"well{k - 1}", DNW_AREA, DNW_PERIM,
                     f"deep n-well {DNW_AREA} um2 to substrate")

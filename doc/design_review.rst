@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases by hand through the
+specification and the plan. A second reading of the plan added four cases on mode changes and on the
+start-up measurement. This table keeps the findings, what was done about each, and the bench, row or
+test that would fail if the fault came back. Rows named here are those of ``signoff/gielift.toml``.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Stage 2's pull-down on node 0 (VDD) gives its switch one supply of gate drive. At ss_cold the
+       transfer stops a threshold early, the pump tops out near 4 uA and 0.7 to 1.05 V stays across
+       switch 2.
+     - serious
+     - Stage 2's pull-down rail is PH1B, which is low only inside PH1's high pulse, so the gate goes to
+       0 V during the transfer.
+     - ``switch_drop`` and ``startup`` at every corner.
+   * - 2
+     - A speed-up capacitor sized for the test-mode load makes the divider a lead network in normal
+       mode. The comparator trips near 2.6 V and start-up follows the 43 us zero, 145 to 224 us.
+     - serious
+     - The tap carries about 10 pF in both modes (the mux swaps a 10 pF dummy for ATEST), and the
+       speed-up capacitor is a quarter of the tap's capacitance, so the divider is flat in both modes.
+     - ``startup`` at every corner, ``model_startup`` (pending), and the ``testmode`` bench, which
+       enters test mode with ATEST's load at 0 V.
+   * - 3
+     - The same lead network leaves the tap 32 mV low when the comparator releases, so the mean sits
+       0.15 to 0.19 V high at ff_hot before any mismatch.
+     - serious
+     - The flat divider of finding 2.
+     - ``vhv_mean`` and ``vhv_mismatch``.
+   * - 4
+     - An 80 us regulation run at 0 uA holds one to three kicks, so its mean cannot read below 4.90 V
+       and a settled mean of 4.74 V read 4.99 V.
+     - serious
+     - The 0 uA run lasts 260 us (three limit cycles at ff_hot after 20 us of settling), the 1 uA run
+       100 us, and mean and peak-to-peak are taken over whole kick-to-kick cycles.
+     - ``tests/test_waves.py`` (whole-cycle windows on a sawtooth of known mean) and the recorded
+       precharge run in ``doc/runs.rst``.
+   * - 5
+     - The kit's res_xhigh_po has no temperature coefficient in ngspice, so the corners never reach
+       the resistor's real range (0.74 to 1.36 times nominal with temperature).
+     - moderate
+     - The flat divider makes the ratio independent of the resistance. The comparator's bias must hold
+       its delay and hysteresis with its resistor anywhere in that range.
+     - A crossing run of the comparator with its bias resistor scaled, outside CI (pending).
+   * - 6
+     - The switch_drop row names the extracted core, but no configuration ran DRC, LVS or extraction.
+     - moderate
+     - Once drawn, the pump core gets its layout key and a configuration of kind analog.
+     - Pending until the core is drawn.
+   * - 7
+     - The sequencer had no reset, and with WIN_LO at 0 it passed a pump that never trips.
+     - moderate
+     - A power-on reset, DONE set only by the first trip, PASS only while DONE is high.
+     - Pending until the sequencer is built (``sequencer_reset`` and ``sequencer_bench``).
+   * - 8
+     - In each dead time, and while parked with both phases low, the pull-down of stages 3 to 5 opens
+       its switch while node k sits above node k-1. At ss_cold switch 5 returns about 18% of a kick.
+     - moderate
+     - The clock parks with PH1 high and PH2 low, and the pull-downs of stages 3 to 5 are long devices
+       that cannot open their switch within a 30 ns dead time.
+     - ``switch_drop``, ``startup`` and ``vhv_mean`` at ss_cold and ss_hot.
+   * - 9
+     - At cold start stage 3's p-well (node 1) forward-biases into a deep n-well tied to well 3.
+     - minor
+     - Stage k's deep n-well is tied to well k-1, the higher of nodes k-2 and k-1, and the p-well to
+       deep n-well junction is the kit's diode in the schematic.
+     - The start-up bench's ``junction_forward_v`` figure.
+   * - C
+     - With the flat divider a kick moves the tap only 20 to 26 mV against about 10 mV of hysteresis,
+       so a slow comparator lets a second kick through and the ripple reaches about 275 mV.
+     - condition
+     - The comparator decides within about 400 ns at 10 to 15 mV of overdrive.
+     - ``ripple`` at every corner.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - EN falls and VHV discharges while the clock is parked with PH1 high. Nodes 3 and 4 keep about
+       4.3 V while node 5 follows VHV down, so on re-enable stage 5's auxiliary PMOS sees up to 7 V.
+     - serious
+     - A small diode-connected PMOS from node k-1 to node k in stages 2 to 5 lets the ladder discharge
+       with VHV.
+     - The start-up bench disables, discharges for 450 us and re-enables, all inside ``gate_startup``.
+   * - R2
+     - EN and TEST_EN rise together with ATEST's 10 pF held at VREF. The tap jumps to 0.8 V and the
+       comparator trips at about half of VHV.
+     - serious
+     - The mux takes EN, and while EN is low it holds whichever capacitor is off the tap at VSS.
+     - Pending: a start-up run with TEST_EN rising together with EN.
+   * - R3
+     - TRIP has no defined level while disabled, so a sequencer can latch a false first trip.
+     - moderate
+     - TRIP is low while EN is low and until the comparator's bias has settled.
+     - The start-up bench's ``trip_vhv_v`` (VHV at TRIP's first rise) in the row ``startup_trip``.
+   * - R4
+     - A cold start that settles at 4.0 V passes the start-up row, since 98% of a wrong mean is crossed
+       early.
+     - serious
+     - The start-up measurement gives no figure unless its final mean lies within 4.8 to 5.2 V.
+     - ``tests/test_post.py`` (a start-up that settles at 4.0 V must fail).

@@ -1,0 +1,142 @@
+Pump core sizing
+================
+
+The core is five charge-transfer-switch stages and a diode-connected output PMOS. Node 0 is VDD and
+nodes 1 to 5 are the top plates of the flying capacitors, odd ones on PH1 and even ones on PH2.
+Switch k is a pfet_g5v0d10v5 from node k-1 to node k, and an auxiliary inverter drives its gate.
+Every device is a 5 V device. The figures below are from the schematic (``xschem/gielift_pump.sch``,
+typed out by ``xschem/gen_gielift_pump.py``) with the phases driven by the bench through 50 ohm.
+
+Stage gain
+----------
+
+Each stage adds
+
+.. math::
+
+   \Delta V = V_{DD}\frac{C}{C+C_s} - \frac{I}{f\,(C+C_s)} - V_s
+
+and the open-loop output is :math:`V_{DD} + 5\,\Delta V - V_d`. We use C = 10.0 pF (six 28.7 um
+squares of cap_mim_m3_1 each, 9.99 pF typical, 8.83 pF low, 11.21 pF high) at f = 1 MHz.
+
+The node parasitic Cs was taken from an AC analysis of the netlist with the clocks parked and the
+other nodes held, minus the flying capacitor. It comes to 0.18 to 0.22 pF per node at tt and
+ff_hot, so Cs/C is 1.8 to 2.2%. About 80 fF of it is the estimated top-plate wiring, and the rest is
+switch, selector and diode junctions, the gates of the next stage's inverter, the n-well (30 fF
+estimated) and, for nodes 1 to 3, the isolated p-well of the pull-down two stages up.
+
+Worked at tt (1.8 V) with the 1.25 uA that the load and divider draw at 5 V:
+
+* 1.8 V x 0.98 = 1.764 V of clock step per stage
+* 1.25 uA / (1 MHz x 10.2 pF) = 0.12 V lost to the load per stage
+* open loop 1.8 + 5 x 1.64 - 0.90 = 9.1 V predicted, 8.6 V simulated
+
+At ss_cold (1.62 V, low capacitors) the same sum gives 7.7 V and the schematic gives 7.2 V. The
+difference is the switch loss Vs, about 0.1 V per stage. It is mostly charge that flows back
+through switches 3 to 5 in the dead time after their input node falls, before the pull-up has
+turned them off (see below). With VHV held at 5.0 V the core delivers 9.2 uA at tt and 5.8 uA at
+ss_cold, against 9.5 and 6.2 uA from the equation.
+
+Device sizes
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Device
+     - W/L (um)
+     - Reason
+   * - switch MSk
+     - 4/0.5, nf=2
+     - Settles each transfer well inside the phase and leaves no measurable drop. A 10 um
+       switch pumped less, because it passes more charge backwards in the few nanoseconds
+       before it turns off at the falling edge.
+   * - pull-up MPk
+     - 6/0.5
+     - Turns the switch off when node k-1 falls. It sees only the clock swing (1.57 V at ss_cold
+       against a threshold near 1.2 V), so it has to be wide.
+   * - pull-down MN1, MN2
+     - 1/0.5
+     - PH2 and PH1B are already off in the dead time, so speed costs nothing.
+   * - pull-down MN3 to MN5
+     - 0.42/20
+     - Slow on purpose. In the dead time it sees a clock swing of gate drive and must not open
+       the switch within 30 ns, while it still has 480 ns to open it during the transfer.
+   * - well selectors MAk, MBk
+     - 6/0.5
+     - With 2 um selectors the n-well lagged its rising node by 0.44 V at each edge. At 6 um
+       the lag is 0.25 V on wells 2 to 5.
+   * - discharge diode MDk
+     - 0.42/1
+     - Lets nodes 2 to 5 follow VHV down while the clock is parked.
+   * - output diode MO
+     - 10/0.5, nf=2
+     - Drops 0.9 V (tt) to 1.08 V (ss_cold) at about 9 uA.
+
+Results
+-------
+
+Schematic, bench-driven phases (2 ns edges, 20 ns dead time), 100 pF cap_mim_m3_1 plus 2 pF on
+VHV. Open loop is VHV after 400 us from all nodes at 0 V with 1.25 uA of load, still rising by
+25 to 45 mV per 100 us. Drop and delivered current are with VHV held at 5.0 V, so the core pumps continuously as
+it does within a burst. Backward charge is per cycle, through switches 3, 4 and 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Open loop (V)
+     - Current at 5 V (uA)
+     - Cold start to 5 V (us)
+     - Largest drop (mV)
+     - Largest gate voltage (V)
+     - Backward charge at 5 V (pC)
+   * - tt
+     - 8.63
+     - 9.2
+     - 55
+     - under 1
+     - 4.30
+     - 0.23, 0.22, 0.21
+   * - ss_cold
+     - 7.18
+     - 5.8
+     - 77
+     - under 1
+     - 4.16
+     - 0.36, 0.32, 0.31
+   * - ss_hot
+     - 7.82
+     - 8.1
+     - 66
+     - 1
+     - 4.02
+     - 0.22, 0.21, 0.21
+   * - ff_hot
+     - 9.99
+     - 13.2
+     - 44
+     - under 1
+     - 4.38
+     - 0.16, 0.16, 0.16
+
+The largest gate voltage is over a cold start from 0 V and over pumping into 5 V, on every
+device. The output diode drop (0.78 to 1.08 V) is not counted as a switch drop.
+
+Known limits
+------------
+
+The isolated p-well to deep n-well junction of stages 3 to 5 is an estimated 15 fF capacitor and
+not the kit's pw2dn diode. With that diode in place ngspice stopped on a vanishing time step at
+the first clock edge where the p-well led its deep n-well by a few hundred millivolts, and a
+20-cycle cold start ran for over 300 s. The junction's bias is therefore read from the node
+voltages. It leads by up to 0.24 V at each edge while pumping into 5 V and by up to 0.78 V in the
+first 20 us of a cold start. The p+ junctions into each n-well lead the same way at clock edges,
+up to 0.6 V on well 1 and on the output well, because a cross-coupled selector only turns on a
+threshold after its node has risen.
+
+Re-enabling after the output has been discharged is not yet safe. The discharge diodes bring
+node 4 to a threshold above node 5, but the first PH1 fall and PH2 rise then open 2 x VDD plus a
+threshold between them, and the floating gate of switch 5 is pushed above node 4. The simulated
+gate-to-drain stress on switch 5 is 5.27 V at tt and 5.50 V at ff_hot, for the first cycle.
