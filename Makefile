@@ -6,7 +6,9 @@ CELLS := gielift_clkgen gielift_pump gielift_divider gielift_comp gielift_mux
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test deps clean
+BLOCKS := clkgen_block pump_core divider_block comp_block mux_block
+
+.PHONY: all sim test deps blocks clean
 
 all: $(NETLISTS)
 
@@ -30,6 +32,15 @@ sim: all deps
 test: all deps
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# block benches at tt, from benches/ so that their relative includes resolve; the kit's
+# ngspice settings (ngbehavior=hsa) are needed for the pump's two-finger switches
+blocks: all
+	@mkdir -p build/blocks
+	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > benches/.spiceinit
+	@for bench in $(BLOCKS); do echo "$$bench"; \
+		(cd benches && ngspice -b $$bench.sp) > build/blocks/$$bench.log 2>&1 || exit 1; \
+		grep -E '^[a-z_0-9]+ += ' build/blocks/$$bench.log; done; rm -f benches/.spiceinit
 
 clean:
 	rm -rf build

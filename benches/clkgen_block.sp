@@ -1,6 +1,9 @@
 Gielift clock generator block: phases, PH1B nesting, supply charge and parking
 .param vdd=1.8
-.include $ROOT/build/schematic/gielift_clkgen.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.include ../build/schematic/gielift_clkgen.spice
+.option num_threads=1
 .csparam supply={vdd}
 
 xdut vdd 0 clk en run ph1 ph2 ph1b gielift_clkgen

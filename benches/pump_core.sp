@@ -1,7 +1,7 @@
 Gielift pump core: bench-driven phases into the next-stage load, switch drop and gate stress near 5 V
 .param vdd=1.8
-* Run with the kit's spinit as .spiceinit (ngbehavior=hsa). Without it the nf=2 switches
-* fail BSIM4's parameter check.
+* Needs the kit's ngbehavior=hsa (make blocks writes it), or the two-finger switches fail
+* BSIM4's parameter check.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include ../build/schematic/gielift_pump.spice

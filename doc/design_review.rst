@@ -54,7 +54,8 @@ Findings of the plan's review
      - moderate
      - The flat divider makes the ratio independent of the resistance. The comparator's bias must hold
        its delay and hysteresis with its resistor anywhere in that range.
-     - A crossing run of the comparator with its bias resistor scaled, outside CI (pending).
+     - A crossing run of the comparator with its bias resistor at 0.74 and 1.36 times nominal, outside
+       CI, recorded in ``doc/runs.rst``.
    * - 6
      - The switch_drop row names the extracted core, but no configuration ran DRC, LVS or extraction.
      - moderate
@@ -103,18 +104,21 @@ Cases from the second reading
      - serious
      - A small diode-connected PMOS from node k-1 to node k in stages 2 to 5 lets the ladder discharge
        with VHV.
-     - The start-up bench disables, discharges for 450 us and re-enables, all inside ``gate_startup``.
+     - The start-up bench disables, discharges VHV to about 0 V and re-enables, all inside
+       ``gate_startup``. A diode-connected PMOS from each gate of stages 3 to 5 to its node was also
+       needed (``doc/failures.rst``).
    * - R2
      - EN and TEST_EN rise together with ATEST's 10 pF held at VREF. The tap jumps to 0.8 V and the
        comparator trips at about half of VHV.
      - serious
      - The mux takes EN, and while EN is low it holds whichever capacitor is off the tap at VSS.
-     - Pending: a start-up run with TEST_EN rising together with EN.
+     - The row ``startup_test_entry``: the start-up bench with TEST_EN rising together with EN, VHV at
+       TRIP's first rise.
    * - R3
      - TRIP has no defined level while disabled, so a sequencer can latch a false first trip.
      - moderate
      - TRIP is low while EN is low and until the comparator's bias has settled.
-     - The start-up bench's ``trip_vhv_v`` (VHV at TRIP's first rise) in the row ``startup_trip``.
+     - The row ``startup_trip``: VHV at TRIP's first rise after enable, at every corner.
    * - R4
      - A cold start that settles at 4.0 V passes the start-up row, since 98% of a wrong mean is crossed
        early.

@@ -158,6 +158,8 @@ def stage(sheet, k):
                   well, "ladder follows VHV down when parked")
 
     if k >= 3:
+        sheet.fet("pfet", f"MK{k}", DISCHARGE, x + 800, 400, here, here, gate, well,
+                  "holds the gate within a threshold of node k when parked")
         sheet.capacitor(f"Cpw{k}", x + 800, 0, f"n{k - 2}", f"well{k - 1}",
                         PWELL_JUNCTION, "est. isolated p-well to deep n-well")
         sheet.diode(f"Ddn{k}", "model__parasitic__diode_ps2dn", x + 800, 250,

@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and its fix. Figures are from the
+schematic, in ngspice.
+
+Clock driver
+------------
+
+Parked current of 6.1 uA at ff_hot
+   About half of the driver's PMOS width is off while the clock is parked, and a pfet_01v8 of
+   0.15 um length leaks about 57 nA/um at ff and 85 C. Every PMOS in the clock driver is now at
+   least 0.18 um long (about 1.4 nA/um), and the parked current fell to 0.28 uA.
+
+PH1B nested by only 1 ns
+   PH1B came from PH1 through one gate, so it fell and rose within about 1 ns of PH1. The gate
+   signal into PH1's NOR is now delayed by about 3 ns, so PH1 falls after PH1B has risen, and the
+   high-threshold sense of PH1 is delayed, so PH1B falls later into PH1. The margins are 3.7 to
+   7.2 ns over the corners.
+
+Both phases stuck low after a power-up with initial conditions
+   A start-up run that skipped the operating point (``uic``) never clocked. The dead-time delay
+   uses a 30 um res_xhigh_po, and the kit model's body resistance turns negative beyond about
+   200 V across so short a resistor. The zero initial state pushed the delay node onto that
+   branch, where it ran away to 100 kV and held PH2's NOR. The start-up bench now starts from the
+   operating point with every source at 0 V, which is the real power-up state. The resistor
+   itself is unchanged and listed as open.
+
+Netlist without a subcircuit
+   xschem keeps only the last ``--tcl`` option, so ``set top_is_subckt 1`` given on its own was
+   lost and the netlist came out as ``**.subckt``. Both settings now go in one ``--tcl``, and the
+   Makefile fails on a netlist without its ``.subckt`` line.
+
+Pump core
+---------
+
+The kit's p-well to deep n-well diode stalled the simulator
+   With the level-3 pw2dn diode on each isolated p-well, the time step collapsed at clock edges
+   whenever the p-well led its deep n-well by a few hundred millivolts. A 100 us regulation run
+   had not finished after 10 minutes. That junction is now an estimated 15 fF capacitor, and its
+   bias is read from the node voltages by the start-up bench's junction figure.
+
+A 10/0.5 switch pumped less
+   The gate of switches 3 to 5 is still low when their input node falls, so a wide switch first
+   passes charge backwards. The open-loop output at ss_cold was 5.6 V. A 4/0.5 switch (nf=2) with a
+   6/0.5 pull-up gives 7.2 V.
+
+Faster pull-downs cost output
+   With 0.42/8 pull-downs the gate of switch 3 fell within 7 ns of the dead time, and stage 3
+   returned about 2 pC a cycle. The pull-downs of stages 3 to 5 are now 0.42/20.
+
+Well selectors too small
+   With 2/0.5 selectors the n-well lagged its rising node by 0.44 V at each edge. At 6/0.5 the lag
+   is 0.25 V on wells 2 to 5.
+
+Gate stress on re-enable
+   After EN falls and VHV discharges, the gate of switch 5 floats above node 5, and on re-enable
+   PH1 takes node 5 below ground while PH2 lifts node 4 and couples the gate up. Switch 5 saw
+   4.98 V from gate to drain at tt with VHV at 0.8 V. A diode-connected PMOS from each gate of
+   stages 3 to 5 to its node now holds the gate within a threshold of the node while parked.
+
+Divider, comparator and mux
+---------------------------
+
+Hysteresis collapsed at ss_cold
+   Long, narrow PMOS loads (1.5/2) needed about 1.1 V at 1.62 V and -40 C, which pushed the input
+   pair into triode and left 2.9 mV of hysteresis. Wide, short loads (6/0.5, cross pair 7.8/0.5)
+   restored 9.2 mV.
+
+Mux hold gates too weak at ss_cold
+   Standard-threshold hold gates were over 30 kOhm at 1.0 V, so ATEST reached only 0.90 V before
+   test-mode entry and the tap dipped 87 mV on the swap. The tap and hold gates are now low-Vt.
+
+Divider units sized from the wrong model file
+   Units sized from the kit's separate res_xhigh_po model came out at 1.087 MOhm in the library
+   that is simulated. They were resized in simulation to 317.4 um (1.00 MOhm).
+
+Integration
+-----------
+
+Switch drop read at a droop of the phase
+   PH1 droops below 95% of VDD for a few nanoseconds after each kick, and the first measurement
+   took that for the start of the falling edge, so switches 2 and 4 read 1.8 V. The end of a
+   transfer is now found from a real falling edge (the last sample above 90% before a falling 50%
+   crossing), and the measurement test has such a droop in its phases.
