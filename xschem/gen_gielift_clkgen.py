@@ -4,18 +4,7 @@
 import sys
 from pathlib import Path
 
-FET_PINS = {
-    "nfet_01v8": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    "pfet_01v8": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
-}
-FET_TEMPLATE = (
-    'ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'
-    'pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
-    'as="\'int((nf+2)/2) * W/nf * 0.29\'"\n'
-    'ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
-    'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'"\n'
-    "sa=0 sb=0 sd=0"
-)
+import sheet as base
 
 PORTS = [
     ("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "CLK"), ("ipin", "EN"),
@@ -29,22 +18,19 @@ COLUMN = 360
 ROW = 260
 
 
-class Sheet:
+class Sheet(base.Sheet):
+    """Devices on a grid of rows, named in order of placement."""
+
     def __init__(self):
-        self.lines = []
-        self.labels = 0
+        super().__init__()
         self.devices = {"M": 0, "R": 0, "C": 0}
         self.row = 0
         self.column = 0
+        # xschem orders the subcircuit pins by the port instances, so they come first
+        for index, (kind, net) in enumerate(PORTS):
+            self.port(kind, index + 1, -200, -200 + 40 * index, net)
 
-    def label(self, x, y, net):
-        self.labels += 1
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
-
-    def text(self, x, y, words, size=0.2):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def place(self):
+    def spot(self):
         x = 200 + self.column * COLUMN
         y = -200 - self.row * ROW
         self.column += 1
@@ -57,76 +43,59 @@ class Sheet:
         if title:
             self.text(60, -200 - self.row * ROW - 110, title, 0.35)
 
-    def fet(self, kind, drain, gate, source, width, length=0.15, fingers=1, note=""):
-        self.devices["M"] += 1
-        name = f"M{self.devices['M']}"
-        x, y = self.place()
+    def name(self, prefix):
+        self.devices[prefix] += 1
+        return f"{prefix}{self.devices[prefix]}"
+
+    def transistor(self, kind, drain, gate, source, width, length=0.15, fingers=1, note=""):
+        x, y = self.spot()
         body = "VSS" if kind == "nfet_01v8" else "VDD"
-        attributes = (
-            f"name={name}\nW={width:g}\nL={length:g}\nnf={fingers}\nmult=1\n"
-            f"{FET_TEMPLATE}\nmodel={kind}\nspiceprefix=X"
-        )
-        self.lines.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{{attributes}\n}}")
-        nets = {"D": drain, "G": gate, "S": source, "B": body}
-        for pin, (dx, dy) in FET_PINS[kind].items():
-            self.label(x + dx, y + dy, nets[pin])
+        self.fet(self.name("M"), kind, x, y, drain, gate, source, body, width, length, fingers)
         if note:
             self.text(x + 60, y + 40, note, 0.18)
 
-    def resistor(self, plus, minus, length, note=""):
-        self.devices["R"] += 1
-        x, y = self.place()
-        attributes = f"name=R{self.devices['R']}\nL={length:g}\nmodel=res_xhigh_po_0p69\nspiceprefix=X\nmult=1"
-        self.lines.append(f"C {{sky130_fd_pr/res_xhigh_po_0p69.sym}} {x} {y} 0 0 {{{attributes}\n}}")
-        self.label(x, y - 30, plus)
-        self.label(x, y + 30, minus)
-        self.label(x - 20, y, "VSS")
+    def poly(self, plus, minus, length, note=""):
+        x, y = self.spot()
+        self.resistor(self.name("R"), "res_xhigh_po_0p69", x, y, plus, minus, "VSS", length)
         if note:
             self.text(x + 40, y + 40, note, 0.18)
 
-    def mim(self, top, bottom, width, length, note=""):
-        self.devices["C"] += 1
-        x, y = self.place()
-        attributes = f"name=C{self.devices['C']} model=cap_mim_m3_1 W={width:g} L={length:g} MF=1 spiceprefix=X"
-        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{{attributes}}}")
-        self.label(x, y - 30, top)
-        self.label(x, y + 30, bottom)
+    def plate(self, top, bottom, width, length, note=""):
+        x, y = self.spot()
+        self.mim(self.name("C"), x, y, top, bottom, width, length)
         if note:
             self.text(x + 40, y + 40, note, 0.18)
 
     def wire_load(self, net, farads):
-        self.devices["C"] += 1
-        x, y = self.place()
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=C{self.devices['C']} m=1 value={farads}}}")
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, "VSS")
+        x, y = self.spot()
+        self.capacitor(self.name("C"), x, y, net, "VSS", farads)
         self.text(x + 30, y + 40, "est. wire", 0.18)
 
     # gates
 
     def inverter(self, a, y, wn, wp, ln=0.15, lp=P_LENGTH, nfn=1, nfp=1, note=""):
-        self.fet("pfet_01v8", y, a, "VDD", wp, lp, nfp, note)
-        self.fet("nfet_01v8", y, a, "VSS", wn, ln, nfn)
+        self.transistor("pfet_01v8", y, a, "VDD", wp, lp, nfp, note)
+        self.transistor("nfet_01v8", y, a, "VSS", wn, ln, nfn)
 
     def nand(self, inputs, y, wn, wp, tag, note=""):
         for a in inputs:
-            self.fet("pfet_01v8", y, a, "VDD", wp, P_LENGTH, note=note)
+            self.transistor("pfet_01v8", y, a, "VDD", wp, P_LENGTH, note=note)
             note = ""
         chain = [y] + [f"{tag}_stack{k}" for k in range(1, len(inputs))] + ["VSS"]
         for k, a in enumerate(inputs):
-            self.fet("nfet_01v8", chain[k], a, chain[k + 1], wn)
+            self.transistor("nfet_01v8", chain[k], a, chain[k + 1], wn)
 
     def nor(self, inputs, y, wn, wp, tag, note=""):
         chain = ["VDD"] + [f"{tag}_stack{k}" for k in range(1, len(inputs))] + [y]
         for k, a in enumerate(inputs):
-            self.fet("pfet_01v8", chain[k + 1], a, chain[k], wp, P_LENGTH, note=note)
+            self.transistor("pfet_01v8", chain[k + 1], a, chain[k], wp, P_LENGTH, note=note)
             note = ""
         for a in inputs:
-            self.fet("nfet_01v8", y, a, "VSS", wn)
+            self.transistor("nfet_01v8", y, a, "VSS", wn)
 
     def transmission_gate(self, a, y, on_high, on_low, width=0.42, note=""):
-        self.fet("nfet_01v8", y, on_high, a, width, note=note)
-        self.fet("pfet_01v8", y, on_low, a, width, P_LENGTH)
+        self.transistor("nfet_01v8", y, on_high, a, width, note=note)
+        self.transistor("pfet_01v8", y, on_low, a, width, P_LENGTH)
 
     def flip_flop(self, d, name):
         """Falling-edge master-slave flip-flop, Q on <name>_q."""
@@ -159,19 +128,9 @@ class Sheet:
         """Phase sensed at the driver output and delayed by an RC."""
         sense, node = f"{phase.lower()}_sense", f"{phase.lower()}_rc"
         self.inverter(phase, sense, 0.42, 0.84, note="senses the phase at the load")
-        self.resistor(sense, node, resistor_length, note=f"0.69x{resistor_length:g}: about 95k, RC sets the dead time")
-        self.mim(node, "VSS", cap_side, cap_side, note=f"{cap_side:g}x{cap_side:g} MIM: about 0.21 pF")
+        self.poly(sense, node, resistor_length, note=f"0.69x{resistor_length:g}: about 95k, RC sets the dead time")
+        self.plate(node, "VSS", cap_side, cap_side, note=f"{cap_side:g}x{cap_side:g} MIM: about 0.21 pF")
         self.inverter(node, late, 0.42, 0.84, 0.5, 0.5, note="L=0.5 limits crowbar on the slow RC edge")
-
-    def write(self, path):
-        header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        ports = []
-        for k, (kind, net) in enumerate(PORTS):
-            ports.append(f"C {{devices/{kind}.sym}} -200 {-200 + 40 * k} 0 0 {{name=p{k + 1} lab={net}}}")
-        top = -200 - (self.row + 1) * ROW - 200
-        note = f"T {{Generated by gen_gielift_clkgen.py, edit the script and not this file}} 60 {top} 0 0 0.4 0.4 {{}}"
-        # xschem orders the subcircuit pins by the port instances, so they come first
-        Path(path).write_text("\n".join(header + [note] + ports + self.lines) + "\n")
 
 
 def build():
@@ -228,4 +187,5 @@ def build():
 
 if __name__ == "__main__":
     target = sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_name("gielift_clkgen.sch")
-    build().write(target)
+    sheet = build()
+    sheet.write(target, "gen_gielift_clkgen.py", 60, -200 - (sheet.row + 1) * ROW - 200)
