@@ -70,6 +70,10 @@ Device sizes
    * - discharge diode MDk
      - 0.42/1
      - Lets nodes 2 to 5 follow VHV down while the clock is parked.
+   * - gate clamp MKk, stages 3 to 5
+     - 0.42/1
+     - Diode-connected from the gate to node k, so a parked gate follows its node down and is not
+       coupled above 5 V on re-enable. It is off whenever the gate sits at or below node k.
    * - output diode MO
      - 10/0.5, nf=2
      - Drops 0.9 V (tt) to 1.08 V (ss_cold) at about 9 uA.
@@ -122,7 +126,8 @@ it does within a burst. Backward charge is per cycle, through switches 3, 4 and 
      - 0.16, 0.16, 0.16
 
 The largest gate voltage is over a cold start from 0 V and over pumping into 5 V, on every
-device. The output diode drop (0.78 to 1.08 V) is not counted as a switch drop.
+device. This table was simulated with the core bench before the gate clamps were added; the
+whole-circuit figures in the README are with them. The output diode drop (0.78 to 1.08 V) is not counted as a switch drop.
 
 Known limits
 ------------
@@ -136,7 +141,11 @@ first 20 us of a cold start. The p+ junctions into each n-well lead the same way
 up to 0.6 V on well 1 and on the output well, because a cross-coupled selector only turns on a
 threshold after its node has risen.
 
-Re-enabling after the output has been discharged is not yet safe. The discharge diodes bring
-node 4 to a threshold above node 5, but the first PH1 fall and PH2 rise then open 2 x VDD plus a
-threshold between them, and the floating gate of switch 5 is pushed above node 4. The simulated
-gate-to-drain stress on switch 5 is 5.27 V at tt and 5.50 V at ff_hot, for the first cycle.
+Re-enabling after the output has been discharged needed one more device. The discharge diodes
+bring node 4 to about a threshold above node 5, but the first PH1 fall and PH2 rise then open
+2 x VDD plus a threshold between them, and the floating gate of switch 5 was pushed above node 4
+(5.27 V gate to drain at tt in the core bench). A diode-connected PMOS (0.42/1) from each gate of
+stages 3 to 5 to its own node now holds the gate within a threshold of the node while the clock is
+parked. The start-up bench disables, discharges VHV to about 0 V and re-enables, and its largest
+gate voltage over the whole run is 4.21 V at tt and 4.24 V at ff_hot (schematic, ``signoff sim
+signoff/gielift.toml startup --corner tt,ff_hot``).
