@@ -33,12 +33,13 @@ set num_threads=1
 save vdd vhv en trip atest xdut.ph1 xdut.ph2 xdut.ph1b xdut.tap i(vdd)
 save xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n3 xdut.xpump.n4 xdut.xpump.n5 xdut.xpump.gate1 xdut.xpump.gate2 xdut.xpump.gate3 xdut.xpump.gate4 xdut.xpump.gate5 xdut.xpump.well1 xdut.xpump.well2 xdut.xpump.well3 xdut.xpump.well4 xdut.xpump.well5 xdut.xpump.well_out
 * At no load the bursts alternate between one and two kicks, whose cycle means differ by
-* about 36 mV at tt, so the run holds five or more limit cycles after settling. A 100 ns step
-* limit reads the mean within 0.3 mV of a 20 ns one at tt, in a third of the time.
+* about 36 mV at tt, so the run holds five or more limit cycles after settling. The step is
+* limited to 20 ns because a 100 ns limit let a step across a clock edge flip the clock
+* driver's retiming latch at ff_hot.
 if load < 0.5e-6
-  tran 20n 400u 0 100n
+  tran 5n 400u 0 20n
 else
-  tran 20n 100u 0 100n
+  tran 5n 100u 0 20n
 end
 write regulation.raw
 .endc

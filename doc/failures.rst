@@ -78,6 +78,12 @@ Divider units sized from the wrong model file
 Integration
 -----------
 
+Runt phases at ff_hot from too long a time step
+   With the benches' step limited to 100 ns, ngspice crossed a CLK edge in one 1.3 ns step at
+   ff_hot and the retiming latch's slave node flipped within it. PH1 then showed 2 ns low pulses
+   while parked, and one 124 ns PH2 pulse left 107 mV across switch 1 at the end of its transfer.
+   With a 20 ns limit the same run has no runt. Every bench now limits its step to 20 ns.
+
 Switch drop read at a droop of the phase
    PH1 droops below 95% of VDD for a few nanoseconds after each kick, and the first measurement
    took that for the start of the falling edge, so switches 2 and 4 read 1.8 V. The end of a

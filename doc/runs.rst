@@ -13,7 +13,7 @@ precharge=4.9``, and the same with 5.1), gave means of 5.0315 V and 5.0308 V ove
 cycles each, so the two agree within 0.7 mV. With the earlier 260 us run the same pair read
 5.0218 V and 5.0325 V over three cycles. The bursts at no load alternate between one kick and two,
 and those cycles' means differ by about 36 mV, so three cycles were too few. The no-load run is
-now 400 us long.
+now 400 us long. These two runs were made with the earlier 100 ns step limit, which is sound at tt.
 
 Block crossings
 ---------------

@@ -47,7 +47,8 @@ Open rows and parts not yet built are listed in `signoff/pending`, each with its
 The schematics in `xschem/` are typed out by the `gen_*.py` script beside each one, which carries
 the reason for every size; `doc/pump_sizing.rst` works the stage sizing from the pumping-gain
 equation. `doc/design_review.rst` is the review of the plan and what covers each finding, and
-`doc/failures.rst` the design failures met on the way.
+`doc/failures.rst` the design failures met on the way. `doc/runs.rst` records the runs made once
+outside CI (precharge agreement, block crossings, comparator offset).
 
 ## Use
 
@@ -61,7 +62,8 @@ make blocks   # the block benches at tt, outside sign-off
 These need ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which
 judges the benches against the specification's rows. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
-list. `make` installs numpy, matplotlib and pytest for `python3` where they are missing.
+list. `make sim` and `make test` install numpy, matplotlib and pytest for `python3` where they
+are missing.
 
 The benches in `benches/` are plain ngspice decks on the whole circuit (`regulation`, `startup`,
 `testmode`, `loadstep`). Their figures come from `python3 -m gielift.post BENCH`, which reads the
