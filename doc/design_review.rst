@@ -113,7 +113,9 @@ Cases from the second reading
      - serious
      - The mux takes EN, and while EN is low it holds whichever capacitor is off the tap at VSS.
      - The row ``startup_test_entry``: the start-up bench with TEST_EN rising together with EN, VHV at
-       TRIP's first rise.
+       TRIP's first rise. The charge dump is gone (4.84 to 5.20 V over the corners), but the row is
+       open at ss_cold by 0.5 mV, because in test mode the tap carries the tester's fixed 10 pF while
+       the speed-up capacitor moves with the MIM corner.
    * - R3
      - TRIP has no defined level while disabled, so a sequencer can latch a false first trip.
      - moderate

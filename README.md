@@ -25,13 +25,38 @@ CLK, EN --> clkgen --PH1, PH2, PH1B--> pump --VHV--+-- 100 pF |
 ## Results
 
 Every figure below is from the schematic (xschem netlists with junction areas and estimated
-wire loads) in ngspice, from the sign-off run `signoff run signoff/gielift.toml` on this
-revision; `build/signoff/gielift/spec/table.md` holds the same run's full table. Nothing is
+wire loads) in ngspice, from the sign-off run `signoff run signoff/gielift.toml` of `make test` on
+this revision, at the four corners of `signoff/gielift.limits.toml` (tt; ss at 1.62 V and -40 C
+with low passives; ss at 1.62 V and 85 C with high passives; ff at 1.98 V and 85 C with high
+passives). `build/signoff/gielift/spec/table.md` holds the same run's full table. Nothing is
 extracted yet, and there is no model yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Mean VHV, 1 uA (V) | 4.8 to 5.2 | 5.028 | 5.008 | 5.005 | 5.031 | met |
+| Mean VHV, 0 uA (V) | 4.8 to 5.2 | 5.042 | 5.026 | 5.017 | 5.012 | met |
+| Mean VHV over 16 mismatch samples, 0 and 1 uA (V) | 4.8 to 5.2 | 4.978 to 5.070 | | | | met |
+| Start-up, enable to 98% of the final mean (us) | at most 200 | 54.6 | 74.5 | 64.5 | 43.6 | met |
+| Ripple, worst of 0 and 1 uA (mV) | at most 250 | 152.7 | 110.1 | 114.8 | 183.3 | met |
+| Load step 0 to 1 uA and back (mV peak-to-peak) | at most 250 | 150.1 | 128.8 | 135.0 | 190.5 | met |
+| Switch drop at the end of transfer, 1 uA (mV) | at most 300 | 0.49 | 0.53 | 1.13 | 0.48 | met |
+| Supply current, 1 uA (uA) | at most 25 | 10.73 | | | | met |
+| ATEST against VHV/5 (%) | -1 to 1 | -0.213 | -0.156 | -0.172 | -0.155 | met |
+| Largest gate voltage in regulation (V) | at most 5 | 3.62 | 3.28 | 4.18 | 4.54 | met |
+| Largest gate voltage in start-up, disable and re-enable (V) | at most 5 | 4.21 | 4.02 | 3.83 | 4.24 | met |
+| Largest gate voltage entering test mode (V) | at most 5 | 3.63 | 3.27 | 4.18 | 4.54 | met |
+| VHV at TRIP's first rise after enable (V) | 4.8 to 5.2 | 5.077 | 5.069 | 5.059 | 5.112 | met |
+| VHV at TRIP's first rise, TEST_EN with EN (V) | 4.8 to 5.2 | 5.075 | 5.2005 | 4.842 | 4.845 | open at ss_cold |
+| Power efficiency, 1 uA (%, stretch) | at least 20 | 26.0 | | | | met |
+| Model start-up agreement, open-loop VHV, sequencer and flow rows | | | | | | not built |
 
 Open rows and parts not yet built are listed in `signoff/pending`, each with its reason.
+
+![VHV and the clock's bursts at tt with 1 uA](doc/regulation_tt.png)
+
+The plot is the regulation bench at tt with 1 uA of photocurrent, on the schematic, from
+`make sim`. Each burst starts when TRIP falls, and two PH1 kicks of about 70 mV take VHV back
+over the comparator's upper threshold.
 
 ## Blocks
 
