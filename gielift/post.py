@@ -34,13 +34,10 @@ def transfer_ends(data, vdd, phase, start, stop):
     """
     t, v = data["time"], data[phase]
     falls = w.crossings(t, v, 0.5 * vdd, rising=False)
-    high = np.nonzero(v >= 0.9 * vdd)[0]
-    ends = []
-    for fall in falls[(falls >= start) & (falls <= stop)]:
-        before = high[t[high] < fall]
-        if before.size:
-            ends.append(t[before[-1]] - 1e-9)
-    return np.array(ends)
+    falls = falls[(falls >= start) & (falls <= stop)]
+    high = t[v >= 0.9 * vdd]
+    last = np.searchsorted(high, falls) - 1
+    return high[last[last >= 0]] - 1e-9
 
 
 def switch_drops(data, vdd, start, stop):
