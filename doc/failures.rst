@@ -89,3 +89,15 @@ Switch drop read at a droop of the phase
    took that for the start of the falling edge, so switches 2 and 4 read 1.8 V. The end of a
    transfer is now found from a real falling edge (the last sample above 90% before a falling 50%
    crossing), and the measurement test has such a droop in its phases.
+
+Regulation mean depended on the precharge
+   With a 260 us no-load run the means from precharges of 4.9 V and 5.1 V differed by 10.7 mV at
+   tt. At no load the bursts alternate between one and two kicks, whose cycle means differ by
+   about 36 mV, and three cycles were too few to average them. The no-load run is now 400 us and
+   the two means agree within 0.7 mV (``doc/runs.rst``).
+
+First trip with TEST_EN and EN together, 0.5 mV over at ss_cold
+   In test mode the tap carries the tester's fixed 10 pF, while the speed-up capacitor is a MIM
+   that moves with the capacitor corner, so the divider lags at low capacitance and leads at high.
+   The first trip comes at 5.2005 V at ss_cold and 4.84 V at ss_hot and ff_hot in the sign-off
+   run. There is no fix yet, and the row ``startup_test_entry`` is open.
