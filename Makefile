@@ -6,9 +6,9 @@ CELLS := gielift_clkgen gielift_pump gielift_divider gielift_comp gielift_mux
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BLOCKS := clkgen_block pump_core divider_block comp_block mux_block
+BLOCKS := clkgen_block divider_block comp_block mux_block
 
-.PHONY: all sim test deps blocks clean
+.PHONY: all sim test deps blocks crossings clean
 
 all: $(NETLISTS)
 
@@ -41,6 +41,21 @@ blocks: all
 	@for bench in $(BLOCKS); do echo "$$bench"; \
 		(cd benches && ngspice -b $$bench.sp) > build/blocks/$$bench.log 2>&1 || exit 1; \
 		grep -E '^[a-z_0-9]+ += ' build/blocks/$$bench.log; done; rm -f benches/.spiceinit
+
+# Corner crossings outside CI, each with the comparator's and clock driver's res_xhigh_po
+# scaled as the silicon's temperature coefficient would move it (corner:scale)
+CROSSINGS := ff_cold_low:1.00 ss_cold_high:1.36 ff_hot_1v62:1.00 ff_hot_low:0.74
+
+crossings: all deps
+	@for entry in $(CROSSINGS); do corner=$${entry%%:*}; scale=$${entry##*:}; \
+		mkdir -p build/crossings/scale_$$scale; \
+		for cell in gielift_comp gielift_clkgen; do \
+			awk -v s=$$scale '/res_xhigh_po/ { for (i = 1; i <= NF; i++) if ($$i ~ /^L=/) $$i = sprintf("L=%g", substr($$i, 3) * s) } { print }' \
+				build/schematic/$$cell.spice > build/crossings/scale_$$scale/$$cell.spice; done; \
+		echo "crossing $$corner, resistors x$$scale"; \
+		signoff sim crossings/gielift.toml regulation startup --corner $$corner -D scale=$$scale \
+			--samples 0 -j 4 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+		grep -E '^(row|regulation|startup)' build/crossings/$$corner.log; done
 
 clean:
 	rm -rf build

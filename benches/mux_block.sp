@@ -18,8 +18,10 @@ VEN en_src 0 pwl(0 0 5u 0 5.005u {vdd})
 REN en_src en 1k
 VTEST test_src 0 pwl(0 0 20u 0 20.005u {vdd})
 RTEST test_src test_en 1k
+* one comparator trip at 10 us arms the changeover
+VTRIP trip 0 pwl(0 0 10u 0 10.005u {vdd} 10.5u {vdd} 10.505u 0)
 XDIV vhv tap 0 gielift_divider
-XDUT vdd 0 en test_en tap vref atest gielift_mux
+XDUT vdd 0 en test_en trip tap vref atest gielift_mux
 CAT atest 0 10p
 RAT atest 0 1G
 
@@ -28,11 +30,11 @@ XREF vhv tap_ref 0 gielift_divider
 CREF tap_ref 0 10p
 RREFL tap_ref 0 1G
 
-* static test-mode copy for leakage
+* static test-mode copy for leakage, held armed by a high TRIP
 VON on 0 {vdd}
 XDIV2 vhv tap2 0 gielift_divider
 VTAP2 tap2 tap2_mux 0
-XDUT2 vdd 0 on on tap2_mux vref atest2 gielift_mux
+XDUT2 vdd 0 on on on tap2_mux vref atest2 gielift_mux
 VAT2 atest2 atest2_load 0
 CAT2 atest2_load 0 10p
 RAT2 atest2_load 0 1G

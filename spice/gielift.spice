@@ -4,7 +4,7 @@ xclkgen VDD VSS CLK EN RUN PH1 PH2 PH1B gielift_clkgen
 xpump VDD VSS PH1 PH2 PH1B VHV gielift_pump
 xdivider VHV TAP VSS gielift_divider
 xcomp VDD VSS EN TAP VREF TRIP gielift_comp
-xmux VDD VSS EN TEST_EN TAP VREF ATEST gielift_mux
+xmux VDD VSS EN TEST_EN TRIP TAP VREF ATEST gielift_mux
 
 * RUN = not TRIP, a minimum inverter beside the clock driver
 xrunp RUN TRIP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0

@@ -43,25 +43,34 @@ class Schematic(Sheet):
 
 def main():
     sch = Schematic()
-    for index, net in enumerate(["VDD", "VSS", "EN", "TEST_EN"], start=1):
+    for index, net in enumerate(["VDD", "VSS", "EN", "TEST_EN", "TRIP"], start=1):
         sch.port("ipin", index, -600, -650 + 30 * index, net)
-    for index, net in enumerate(["TAP", "VREF", "ATEST"], start=5):
+    for index, net in enumerate(["TAP", "VREF", "ATEST"], start=6):
         sch.port("iopin", index, -600, -650 + 30 * index, net)
 
+    # The changeover waits for the first trip after enable, so the start-up ramp always sees the
+    # on-chip dummy, whose MIM tracks the speed-up capacitor, and never the tester's fixed load.
+    sch.inverter("ENI", -400, -1000, "EN", "en_b")
+    sch.nor("ARMR", -200, -1000, "en_b", "armed_b", "armed")
+    sch.nor("ARMS", 100, -1000, "TRIP", "armed", "armed_b")
+    sch.nand("TSEL", 400, -1000, "TEST_EN", "armed", "test_b")
+    sch.inverter("TSELI", 700, -1000, "test_b", "test")
+    sch.text(-400, -1100, "Armed by TRIP, cleared while EN is low (TRIP is held low then)")
+
     # select logic
-    sch.inverter("SEL", -400, -400, "TEST_EN", "normal")
-    sch.nand("DHOLD", -200, -400, "TEST_EN", "EN", "dummy_hold_b")
+    sch.inverter("SEL", -400, -400, "test", "normal")
+    sch.nand("DHOLD", -200, -400, "test", "EN", "dummy_hold_b")
     sch.inverter("DHOLDI", 100, -400, "dummy_hold_b", "dummy_hold")
     sch.nand("AHOLD", 300, -400, "normal", "EN", "atest_hold_b")
     sch.inverter("AHOLDI", 600, -400, "atest_hold_b", "atest_hold")
     sch.nor("DGND", 800, -400, "normal", "EN", "dummy_ground")
-    sch.nor("AGND", 1100, -400, "TEST_EN", "EN", "atest_ground")
+    sch.nor("AGND", 1100, -400, "test", "EN", "atest_ground")
     sch.text(-400, -500, "With EN low the unselected side goes to VSS, not VREF, so a tap at 0 V is never hit by 10 pF at 1.0 V")
 
     # tap changeover
-    sch.gate_pair("MTD", 0, 200, "_lvt", TAP_SWITCH, "TAP", "dummy", "normal", "TEST_EN",
+    sch.gate_pair("MTD", 0, 200, "_lvt", TAP_SWITCH, "TAP", "dummy", "normal", "test",
                   "low Vt, 2.6 kOhm at 1.0 V in ss_cold")
-    sch.gate_pair("MTA", 400, 200, "_lvt", TAP_SWITCH, "TAP", "ATEST", "TEST_EN", "normal")
+    sch.gate_pair("MTA", 400, 200, "_lvt", TAP_SWITCH, "TAP", "ATEST", "test", "normal")
 
     # holding switches
     sch.gate_pair("MDH", 0, 500, "_lvt", HOLD_SWITCH, "dummy", "VREF", "dummy_hold", "dummy_hold_b",

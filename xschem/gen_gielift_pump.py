@@ -19,23 +19,9 @@ OUTPUT = (10, 0.5, 2)
 CAP_SIDE = 28.7
 CAP_UNITS = 6
 
-# estimated parasitics
-WIRE_NODE = "80f"
-WIRE_OUT = "40f"
-WIRE_PH1 = "250f"
-WIRE_PH2 = "180f"
-WIRE_PH1B = "30f"
-# The combined models have no n-well to substrate diode, so each n-well is a
-# capacitor: about 140 um2 and 48 um of edge at 3 V reverse, from the ps2nw figures
-# of the kit's older ngspice library.
-NWELL_STAGE = "30f"
-NWELL_OUT = "25f"
-DNW_AREA, DNW_PERIM = 80, 36
-# The isolated p-well (35 um2, 24 um of edge) is an estimated capacitor, not the
-# kit's pw2dn diode. That level-3 diode stalls ngspice's time step whenever the
-# p-well leads its deep n-well by a few hundred millivolts at a clock edge, and a
-# 20-cycle cold start then ran for over 300 s instead of about 2 s.
-PWELL_JUNCTION = "15f"
+# No estimated wire or well loads: this sheet is what LVS compares, and the extracted
+# layout carries the wiring, n-well and deep n-well capacitance.
+
 
 class Pump(Sheet):
     def switch(self, kind, name, size, x, y, drain, gate, source, bulk, reason):
@@ -46,17 +32,6 @@ class Pump(Sheet):
     def flying(self, name, x, y, top, bottom):
         self.mim(name, x, y, top, bottom, CAP_SIDE, CAP_SIDE, CAP_UNITS)
         self.text(x + 30, y - 10, f"{CAP_UNITS} x {CAP_SIDE}/{CAP_SIDE}: 10 pF flying", 0.15)
-
-    def junction(self, name, model, x, y, anode, cathode, area, perim, reason):
-        self.diode(name, model, x, y, anode, cathode, area, perim)
-        self.text(x + 30, y - 10, reason, 0.15)
-
-    def load(self, name, x, y, plus, minus, value, reason):
-        self.capacitor(name, x, y, plus, minus, value)
-        self.text(x + 30, y - 10, f"{value} {reason}", 0.15)
-
-    def wire(self, name, x, y, net, value, reason="est. wire"):
-        self.load(name, x, y, net, "VSS", value, reason)
 
 
 def node(k):
@@ -71,9 +46,6 @@ def stage(sheet, k):
     sheet.text(x, -400, f"stage {k}", 0.4)
     clock = "PH1" if k % 2 else "PH2"
     sheet.flying(f"C{k}", x, -250, here, clock)
-    sheet.wire(f"Cw{k}", x + 250, -250, here, WIRE_NODE)
-    sheet.wire(f"Cnw{k}", x + 500, -250, well, NWELL_STAGE,
-               "est. n-well to substrate")
 
     sheet.switch("pfet", f"MS{k}", SWITCH, x, 0, here, gate, previous, well,
               "transfer settles, little backward charge")
@@ -104,11 +76,6 @@ def stage(sheet, k):
     if k >= 3:
         sheet.switch("pfet", f"MK{k}", DISCHARGE, x + 800, 400, here, here, gate, well,
                   "holds the gate within a threshold of node k when parked")
-        sheet.load(f"Cpw{k}", x + 800, 0, f"n{k - 2}", f"well{k - 1}",
-                        PWELL_JUNCTION, "est. isolated p-well to deep n-well")
-        sheet.junction(f"Ddn{k}", "model__parasitic__diode_ps2dn", x + 800, 250,
-                    "VSS", f"well{k - 1}", DNW_AREA, DNW_PERIM,
-                    f"deep n-well {DNW_AREA} um2 to substrate")
 
 
 def output(sheet):
@@ -120,8 +87,6 @@ def output(sheet):
               "well to higher side")
     sheet.switch("pfet", "MOB", SELECTOR, x + 400, 200, "well_out", "n5", "VHV", "well_out",
               "well to higher side")
-    sheet.wire("Cnwo", x + 500, -250, "well_out", NWELL_OUT, "est. n-well to substrate")
-    sheet.wire("Cwo", x + 250, -250, "VHV", WIRE_OUT)
 
 
 def main():
@@ -131,10 +96,6 @@ def main():
             [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "PH1"), ("ipin", "PH2"),
              ("ipin", "PH1B"), ("opin", "VHV")], start=1):
         sheet.port(kind, index, -100, -600 + 40 * index, net)
-
-    sheet.wire("Cph1", 100, -560, "PH1", WIRE_PH1, "est. wire and MIM bottom plates")
-    sheet.wire("Cph2", 300, -560, "PH2", WIRE_PH2, "est. wire and MIM bottom plates")
-    sheet.wire("Cph1b", 500, -560, "PH1B", WIRE_PH1B)
 
     for k in range(1, 6):
         stage(sheet, k)
