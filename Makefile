@@ -20,6 +20,22 @@ build/schematic/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
+# pump core layout; Magic exits 0 on a script error, so a missing GDS is the failure
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+all: build/layout/gielift_pump.gds
+
+build/layout/gielift_pump.gds: layout/gielift_pump.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/gielift_pump.log 2>&1
+	@test -s $@ || { tail -5 build/layout/gielift_pump.log; exit 1; }
+
+.PHONY: layout-png
+layout-png: build/layout/gielift_pump.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/layout_pump.png 2400
+
 deps:
 	@$(PYTHON) -c 'import numpy, matplotlib, pytest' 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet numpy matplotlib pytest

@@ -151,3 +151,31 @@ stages 3 to 5 to its own node now holds the gate within a threshold of the node 
 parked. The start-up bench disables, discharges VHV to about 0 V and re-enables, and its largest
 gate voltage over the whole run is 4.21 V at tt and 4.24 V at ff_hot (schematic, ``signoff sim
 signoff/gielift.toml startup --corner tt,ff_hot``).
+
+Forward bias of the pull-down drains
+------------------------------------
+
+The start-up bench's ``junction_forward_v`` figure is about 1.0 to 1.1 V. It is the drain of the
+pull-down NMOS of stages 3 to 5 (on the gate net) below that device's isolated p-well (node k-2).
+While VHV is still low after enable, node 5's low level sits far below node 3's high level. The
+clamp MK5 then pulls gate 5 down to a threshold above node 5, which is more than a diode drop
+below node 3, so the drain junction of MN5 conducts. The same happens in stages 3 and 4 for the
+first few cycles.
+
+We integrated the bulk-to-drain junction current of the three pull-downs (the BSIM4 ``ibd``
+output) over the first 40 us of one start-up run (ss_cold, TEST_EN rising with EN, schematic
+core without wire loads, the sign-off deck run by hand with those currents saved). Stage 5
+passes 1 to 2 pC a cycle from 7 us to 20 us after enable, falling to nothing by 30 us, when VHV
+passes 1.7 V, and 26 pC in all. Stages 3 and 4 pass 0.14 pC and 0.44 pC in all. The peak current
+is 0.30 mA in MN5. The same pattern repeats on re-enable after VHV has discharged, and none of it
+is seen in regulation.
+
+The charge is harmless. It flows from node 3 into gate 5 and through MK5 to node 5, so it moves
+forward along the ladder and ends on VHV. The drain, p-well and deep n-well also form a vertical
+NPN, whose collector is the deep n-well on well k-1, a pump node that is always the highest
+nearby, so the electrons it collects also stay inside the pump. The deep n-well itself is never
+forward-biased into the substrate, so nothing is injected into the substrate that the photodiode
+shares. No bipolar device is simulated, so that last point rests on the structure and not on a
+run. Cutting the forward bias would mean taking out the gate clamps, which keep the switch gates
+within 5 V on re-enable, so it was kept and is printed as a figure.
+
