@@ -24,10 +24,8 @@ cph2 ph2 0 20p
 cph1b ph1b 0 0.3p
 
 * both flip-flops hold a one, so the clock runs from the first edge
-.ic v(xdut.run_master)={vdd} v(xdut.run_master_n)=0 v(xdut.run_master_fb)={vdd}
-+ v(xdut.run_slave)=0 v(xdut.run_q)={vdd} v(xdut.run_slave_fb)=0
-+ v(xdut.en_master)={vdd} v(xdut.en_master_n)=0 v(xdut.en_master_fb)={vdd}
-+ v(xdut.en_slave)=0 v(xdut.en_q)={vdd} v(xdut.en_slave_fb)=0
+.ic v(xdut.run_master)={vdd} v(xdut.run_slave)={vdd}
++ v(xdut.en_master)={vdd} v(xdut.en_slave)={vdd}
 
 .control
 set num_threads=1

@@ -1,13 +1,20 @@
 Gielift regulation: output precharged, photodiode load {iload}
 .include $ROOT/spice/gielift.spice
 .param precharge=4.95
+.param clk_edge=2n
+.param clk_duty=0.5
+* Across a slow clock edge ngspice can settle a retiming latch in its other state inside one
+* long step, so the slow-clock rows run with a 2 ns step limit (doc/failures.rst).
+.param step_limit=20n
 .csparam load={iload}
+.csparam step={step_limit}
 
 xdut vdd 0 clk en vref test_en vhv atest trip gielift
 
 * supply and inputs, each through its source impedance
 vdd vdd 0 {vdd}
-vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* high for clk_duty of the period between the 50% points
+vclk clk_drive 0 pulse(0 {vdd} 0.5u {clk_edge} {clk_edge} {clk_duty*1u-clk_edge} 1u)
 rclk clk_drive clk 50
 ven en_drive 0 pulse(0 {vdd} 2.2u 5n 5n 1 2)
 ren en_drive en 1k
@@ -23,10 +30,12 @@ catest atest 0 10p
 ratest atest 0 1G
 ctrip trip 0 10f
 
-* clock parked with PH1 high until EN rises, so odd nodes start high
+* clock parked with PH1 high until EN rises, so odd nodes start high, and the EN
+* flip-flop cleared, since the operating point can leave its latches either way
 .ic v(vhv)={precharge} v(xdut.xpump.n1)={vdd+0.75} v(xdut.xpump.n2)={vdd+0.75}
 + v(xdut.xpump.n3)={vdd+2.3} v(xdut.xpump.n4)={vdd+2.3} v(xdut.xpump.n5)={precharge+0.6}
 + v(xdut.tap)={precharge/5} v(atest)=1.0
++ v(xdut.xclkgen.en_master)=0 v(xdut.xclkgen.en_slave)=0
 
 .control
 set num_threads=1
@@ -37,9 +46,9 @@ save xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n3 xdut.xpump.n4 xdut.xpump.n5 xdut.
 * limited to 20 ns because a 100 ns limit let a step across a clock edge flip the clock
 * driver's retiming latch at ff_hot.
 if load < 0.5e-6
-  tran 5n 400u 0 20n
+  tran 5n 400u 0 $&step
 else
-  tran 5n 100u 0 20n
+  tran 5n 100u 0 $&step
 end
 write regulation.raw
 .endc

@@ -17,6 +17,10 @@ P_LENGTH = 0.18
 COLUMN = 360
 ROW = 260
 
+# The dead-time resistor is res_high_po, whose model follows corner and temperature. The
+# res_xhigh_po used before had neither temperature coefficient nor a bounded body model.
+DEAD_TIME_LENGTH = 200
+
 
 class Sheet(base.Sheet):
     """Devices on a grid of rows, named in order of placement."""
@@ -56,7 +60,7 @@ class Sheet(base.Sheet):
 
     def poly(self, plus, minus, length, note=""):
         x, y = self.spot()
-        self.resistor(self.name("R"), "res_xhigh_po_0p69", x, y, plus, minus, "VSS", length)
+        self.resistor(self.name("R"), "res_high_po_0p69", x, y, plus, minus, "VSS", length)
         if note:
             self.text(x + 40, y + 40, note, 0.18)
 
@@ -93,23 +97,27 @@ class Sheet(base.Sheet):
         for a in inputs:
             self.transistor("nfet_01v8", y, a, "VSS", wn)
 
-    def transmission_gate(self, a, y, on_high, on_low, width=0.42, note=""):
-        self.transistor("nfet_01v8", y, on_high, a, width, note=note)
-        self.transistor("pfet_01v8", y, on_low, a, width, P_LENGTH)
+    def latch(self, true, complement, clock, set_by, reset_by, tag):
+        """Cross-coupled pair that is never opened, written by two NMOS stacks while clock is high."""
+        self.inverter(true, complement, 0.42, 0.42, 0.5, 0.5, note="weak pair, never opened")
+        self.inverter(complement, true, 0.42, 0.42, 0.5, 0.5)
+        self.transistor("nfet_01v8", complement, clock, f"{tag}_set", 1, note="1/0.15 stack overpowers the pair")
+        self.transistor("nfet_01v8", f"{tag}_set", set_by, "VSS", 1)
+        self.transistor("nfet_01v8", true, clock, f"{tag}_reset", 1)
+        self.transistor("nfet_01v8", f"{tag}_reset", reset_by, "VSS", 1)
 
     def flip_flop(self, d, name):
         """Falling-edge master-slave flip-flop, Q on <name>_q."""
+        # Each latch holds its state in a cross-coupled pair that no clock opens, so a step across
+        # a slow clock edge never has to settle a freshly closed loop. A loop closed inside one long
+        # step lost its state to the simulator with the transmission-gate flip-flop.
         master, slave = f"{name}_master", f"{name}_slave"
         self.new_row(f"{name.upper()} retiming flip-flop, samples on the falling CLK edge")
-        self.transmission_gate(d, master, "clk_int", "clk_n", note="minimum size, light clock load")
-        self.inverter(master, f"{master}_n", 0.42, 0.84)
-        self.inverter(f"{master}_n", f"{master}_fb", 0.42, 0.42, 1.0, 1.0, note="L=1 keeper, overridden by the input gate")
-        self.transmission_gate(f"{master}_fb", master, "clk_n", "clk_int")
+        self.inverter(d, f"{name}_d_n", 0.42, 0.84)
+        self.latch(master, f"{master}_n", "clk_int", d, f"{name}_d_n", master)
         self.new_row("")
-        self.transmission_gate(f"{master}_n", slave, "clk_n", "clk_int")
-        self.inverter(slave, f"{name}_q", 0.42, 0.84)
-        self.inverter(f"{name}_q", f"{slave}_fb", 0.42, 0.42, 1.0, 1.0, note="L=1 keeper")
-        self.transmission_gate(f"{slave}_fb", slave, "clk_int", "clk_n")
+        self.latch(slave, f"{slave}_n", "clk_n", master, f"{master}_n", slave)
+        self.inverter(f"{slave}_n", f"{name}_q", 0.42, 0.84, note="buffer, keeps the gate's load off the pair")
 
     def delay_chain(self, a, y, tag, stages, length, note=""):
         """Odd number of slow minimum inverters, output inverted."""
@@ -170,9 +178,9 @@ def build():
     sheet.wire_load("PH2", "100f")
 
     sheet.new_row("Dead-time feedback from the driver outputs")
-    sheet.feedback("PH1", "ph1_late", 30, 10)
+    sheet.feedback("PH1", "ph1_late", DEAD_TIME_LENGTH, 10)
     sheet.new_row("")
-    sheet.feedback("PH2", "ph2_late", 30, 10)
+    sheet.feedback("PH2", "ph2_late", DEAD_TIME_LENGTH, 10)
 
     # PH1B rises on the gate, a driver delay before PH1 falls, and falls only once
     # PH1 has passed a high threshold, so it stays nested inside PH1.
