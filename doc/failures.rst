@@ -24,7 +24,39 @@ Both phases stuck low after a power-up with initial conditions
    200 V across so short a resistor. The zero initial state pushed the delay node onto that
    branch, where it ran away to 100 kV and held PH2's NOR. The start-up bench now starts from the
    operating point with every source at 0 V, which is the real power-up state. The resistor
-   itself is unchanged and listed as open.
+   was later replaced, see the next entry.
+
+Dead time without a temperature coefficient
+   The dead time was set by a 30 um res_xhigh_po, whose ngspice model keeps the same resistance
+   from -40 to 85 C, while the silicon is about 17% higher at -40 C. With high passives at -40 C
+   that put the estimate at 28 ns against the 30 ns limit. The resistor is now a 200 um
+   res_high_po_0p69 of about the same value, which the kit models with its corner and a
+   temperature coefficient of 0.05%/C and with a plain resistor body, so the runaway with
+   ``uic`` is gone too. The dead time is 11.7 to 25.8 ns over the corners and crossings.
+
+Retiming latches flip across slow clock edges
+   With 30 ns clock edges at ss_cold and a 20 ns step limit, the transmission-gate flip-flops
+   changed state while their inputs were steady, so the clock kept running after TRIP and VHV
+   reached 5.25 V with 651 mV of ripple. With a 1 ns step limit the same run was clean. A block
+   bench that samples RUN at 57 random phases, checked three times each, read 55 of 171 wrong at
+   ss and -40 C with the 20 ns limit and none with 1 ns. The flip happens inside one step in which
+   the clock inverters switch: the solver settles a latch whose loop has just been closed in the
+   state of its other basin, and the change is too small a charge for the step control to refuse.
+   C2MOS latches behind a Schmitt trigger, and latch clocks handed over 30 ns apart, were tried
+   and still flipped. Each latch is now a cross-coupled pair that no clock ever opens, written by
+   two NMOS stacks (1/0.15) that overpower its weak 0.42/0.5 inverters. That cut the block's
+   errors to 7 of 171 at 20 ns and none at 5, 2 and 1 ns. The whole circuit at tt still showed a
+   PH1 runt with a 20 ns limit, so the slow-clock rows run the regulation bench with a 2 ns limit,
+   and the runs at 2 ns and 1 ns agree (``doc/runs.rst``). Tighter step control (trtol=1,
+   chgtol=1e-16) also cleared the block but cost 2 to 3 times the run time, and a PH1 runt at tt
+   remained on the whole circuit with trtol=1 and the 20 ns limit.
+
+The new flip-flop powered up set in the operating point
+   The regulation bench starts from a precharged ladder with the clock parked, but the operating
+   point left the new EN flip-flop set, so the clock ran from time zero against a ladder charged
+   for the parked state, and the first kick put 4.7 V between nodes 2 and 3 at tt. The benches
+   that start precharged now also start with the EN flip-flop cleared (``.ic`` on its two
+   latches), which is the state that EN low gives within one clock period.
 
 Netlist without a subcircuit
    xschem keeps only the last ``--tcl`` option, so ``set top_is_subckt 1`` given on its own was
@@ -99,5 +131,22 @@ Regulation mean depended on the precharge
 First trip with TEST_EN and EN together, 0.5 mV over at ss_cold
    In test mode the tap carries the tester's fixed 10 pF, while the speed-up capacitor is a MIM
    that moves with the capacitor corner, so the divider lags at low capacitance and leads at high.
-   The first trip comes at 5.2005 V at ss_cold and 4.84 V at ss_hot and ff_hot in the sign-off
-   run. There is no fix yet, and the row ``startup_test_entry`` is open.
+   The first trip came at 5.2005 V at ss_cold and 4.84 V at ss_hot and ff_hot. The mux now makes
+   the changeover only after the comparator's first trip since enable (a NOR latch set by TRIP and
+   cleared while EN is low), so the start-up ramp always sees the on-chip dummy, whose MIM tracks
+   the speed-up capacitor. The first trip in test mode is then the same as in normal mode (5.036 V
+   at ss_cold, schematic pump, ``signoff sim signoff/gielift.toml startup --corner ss_cold --at
+   test_with_en=1``), and the sequencer's count no longer depends on the tester's load.
+
+Layout
+------
+
+Switches drawn at twice their width
+   The schematic gives W as the total over all fingers, while the kit's layout generator takes
+   the width of one finger. The first cut drew the two-finger switches and the output diode at
+   w=4 and w=10 a finger and LVS failed on twice the width. They are now generated at 2 and 5 um
+   a finger.
+
+Thick-oxide marker disagreement
+   Magic reported a CIF error on the HVI layer ("parent and child disagree") while the stage-2
+   pull-down stood close to a VSS tap column. Moving it 0.5 um further away removed it.
