@@ -127,3 +127,54 @@ Cases from the second reading
      - serious
      - The start-up measurement gives no figure unless its final mean lies within 4.8 to 5.2 V.
      - ``tests/test_post.py`` (a start-up that settles at 4.0 V must fail).
+
+Findings of the review of the first whole circuit
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 1 MHz clock with 30 ns edges and 45% duty at ss_cold, 1 uA. The retiming flip-flops change
+       state at CLK edges with steady inputs, so the pump kicks on after TRIP. VHV reached 5.22 V
+       and the ripple 269 mV.
+     - serious
+     - Each retiming latch is a cross-coupled pair that no clock opens, written by NMOS stacks that
+       overpower it. ngspice can still lose a latch's state inside a long step across a slow edge,
+       so the slow-clock rows limit the step to 2 ns.
+     - Rows ``slow_clock_mean`` and ``slow_clock_ripple`` at every corner, and the 2 ns and 1 ns
+       runs at ss_cold in ``doc/runs.rst``.
+   * - S2
+     - The dead time comes from a 30 um res_xhigh_po with no temperature coefficient in ngspice and
+       a model that runs away beyond about 200 V. With the silicon's coefficient the estimate at
+       -40 C and high passives is 28 ns against 30 ns.
+     - moderate
+     - The resistor is a res_high_po, which the kit models with its corner and temperature
+       coefficient and with a plain body.
+     - The dead time at the corners and crossings in ``doc/runs.rst`` (11.7 to 25.8 ns).
+   * - S3
+     - With TEST_EN rising together with EN the first trip came at 5.2005 V at ss_cold, because in
+       test mode the tap carries the tester's fixed 10 pF while the speed-up MIM moves with its
+       corner.
+     - moderate
+     - The mux changes over only after the comparator's first trip since enable, so the start-up
+       ramp always sees the on-chip dummy that tracks the speed-up capacitor.
+     - Row ``startup_test_entry`` at every corner, and ``benches/mux_block.sp``.
+   * - S4
+     - The drains of the pull-downs of stages 3 to 5 are forward-biased by 1.0 to 1.1 V into their
+       isolated p-wells for some tens of microseconds after enable and after re-enable.
+     - minor
+     - Kept. The charge moves forward along the ladder and its vertical collector is a pump well,
+       so nothing reaches the substrate (``doc/pump_sizing.rst``).
+     - ``junction_forward_v`` printed by the start-up bench.
+   * - S5
+     - The pump core's own bench named the kit's absolute path and ran outside sign-off.
+     - minor
+     - It is the deck of the core's configuration, with no ``.lib`` of its own.
+     - Row ``core_switch_drop`` of ``signoff/gielift_pump.toml`` at every corner.

@@ -152,6 +152,35 @@ parked. The start-up bench disables, discharges VHV to about 0 V and re-enables,
 gate voltage over the whole run is 4.21 V at tt and 4.24 V at ff_hot (schematic, ``signoff sim
 signoff/gielift.toml startup --corner tt,ff_hot``).
 
+Layout
+------
+
+``layout/gielift_pump.tcl`` draws the core in Magic from the kit's device generators
+(``make`` writes ``build/layout/gielift_pump.gds``). The five flying capacitors sit in a row on
+top, fed from a PH1 bus on metal3 and a PH2 bus on metal2 above them. Under each capacitor runs a
+routing channel and then one row of devices: stage k's PMOS in their merged n-well on the left, and
+on the right the pull-down of stage k+1, in its isolated p-well and deep n-well for stages 3 to 5,
+so the nets that cross a stage boundary stay short. The output diode and its selectors end the
+last row, and VSS taps form a ladder through the rows. The core is 493.7 x 98.4 um (48,584 um2).
+
+.. image:: layout_pump.png
+
+The schematic that LVS compares has no estimated wire or well loads, and the whole circuit runs on
+the extracted core (``signoff extract signoff/gielift_pump.toml gielift_pump``). Besides its own
+flying capacitor, each node carries 46 to 111 fF of wiring and well capacitance, of which 17 to
+28 fF is to VSS and about 24 fF to each neighbouring node. Magic gives each well by area only,
+0.12 fF/um2: the n-wells to the substrate (11 to 17 fF, 47 to 49 fF where a deep n-well island
+shares the net), and each isolated p-well to its deep n-well (16 fF). It gives no perimeter term
+of any well, and the device junctions come from the device models. The p-well to deep n-well
+junction is therefore a capacitor in the simulated netlist, as the estimate was before, and its bias
+is read from the node voltages.
+
+Magic also counts metal4 over metal3 across the whole of each MIM, about 449 fF from each node to
+its own clock. That lies in parallel with the 10 pF flying capacitor, so the extracted core has
+about 4.5% more flying capacitance than the silicon will. The pumping margin is large enough that
+this does not move a row. In the schematic results below the core delivers 5.8 uA into 5 V at
+ss_cold, against the 1.25 uA that the load and divider need.
+
 Forward bias of the pull-down drains
 ------------------------------------
 

@@ -1,8 +1,9 @@
 Runs outside CI
 ===============
 
-These runs were made once while designing and are not repeated by CI. All are schematic runs in
-ngspice.
+These runs were made once while designing and are not repeated by CI. All are ngspice runs. Those
+made after the pump core was drawn use its extracted netlist (Magic, capacitance only) with the other
+blocks as schematics, and each section says which it used.
 
 Mean against the precharge
 --------------------------
@@ -49,10 +50,8 @@ kept.
      - ff at 85 C and 1.62 V
      - dead time 20.2 ns
 
-The clock driver's dead time comes from a res_xhigh_po, and the kit model has no temperature
-coefficient in ngspice. With the silicon's +17% at -40 C on top of high passives the estimate is
-about 28 ns, against a 30 ns limit; that case was not simulated. The pump core and the whole
-circuit have not been run at the crossings (see ``signoff/pending``).
+Those clock-driver figures were taken with the earlier res_xhigh_po dead-time resistor. Its
+replacement is in the section on the dead time below.
 
 Comparator offset
 -----------------
@@ -60,3 +59,177 @@ Comparator offset
 Forty fixed seeds of the comparator's block bench with the kit's mismatch models (tt_mm) gave an
 input offset of 2.05 mV (one sigma) and hysteresis from 3.1 to 17.9 mV. The mismatch rows of the
 sign-off run cover the divider and comparator together at VHV.
+
+Whole circuit at the crossings
+------------------------------
+
+``make crossings`` runs the regulation bench (0 and 1 uA, and the slow-clock case) and the start-up
+bench (with TEST_EN low and rising with EN) at four crossings, through ``crossings/gielift.toml``,
+which adds those corners to the sign-off configuration. The kit's res_xhigh_po has no temperature
+coefficient in ngspice, so the comparator's bias resistor (and any res_xhigh_po of the clock
+driver, of which there is none now) is scaled where the silicon's coefficient would move it: 1.36
+times nominal for high passives at -40 C and 0.74 times for low passives at 85 C. The pump core is
+extracted and the other blocks are schematics. Every row was met at every crossing. The
+efficiency stretch row, which the specification states at the typical corner only, read 19.7% at
+ff, 85 C with low passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Resistor
+     - Mean 0 / 1 uA (V)
+     - Ripple 0 / 1 uA (mV)
+     - Start-up (us)
+     - First trip, TEST_EN low / with EN (V)
+     - Slow clock mean, ripple
+     - Largest gate voltage (V)
+     - Supply at 1 uA (uA)
+   * - ff, -40 C, low passives, 1.98 V
+     - 1.00
+     - 5.020 / 5.008
+     - 99.3 / 103.9
+     - 45.7
+     - 5.078 / 5.078
+     - 5.008 V, 103.9 mV
+     - 4.65 (start-up)
+     - 11.52
+   * - ss, -40 C, high passives, 1.62 V
+     - 1.36
+     - 5.030 / 5.016
+     - 113.7 / 110.2
+     - 70.5
+     - 5.059 / 5.059
+     - 5.016 V, 110.4 mV
+     - 4.05 (start-up)
+     - 9.55
+   * - ff, 85 C, high passives, 1.62 V
+     - 1.00
+     - 5.028 / 5.014
+     - 123.6 / 119.2
+     - 58.6
+     - 5.084 / 5.084
+     - 5.010 V, 118.1 mV
+     - 3.75 (start-up)
+     - 10.10
+   * - ff, 85 C, low passives, 1.98 V
+     - 0.74
+     - 5.010 / 4.999
+     - 106.1 / 102.5
+     - 41.9
+     - 5.093 / 5.093
+     - 5.001 V, 101.1 mV
+     - 4.50 (start-up)
+     - 12.79
+
+The largest switch drop at the end of transfer was 2.85 mV (ss, -40 C, high passives, no load).
+
+Dead time
+---------
+
+The dead time is now set by a 200 um res_high_po_0p69 (about 95 kOhm) into a 10 x 10 um MIM. The
+kit models that resistor with its corner and a temperature coefficient. Measured on the clock
+driver's block bench (``benches/clkgen_block.sp``), schematic, with decks for the crossings
+assembled from the kit's own parameter files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Dead time PH1 to PH2 / PH2 to PH1 (ns)
+     - PH1B lead / lag inside PH1 (ns)
+   * - tt
+     - 16.9 / 17.1
+     - 4.80 / 4.42
+   * - ss_cold
+     - 17.9 / 18.1
+     - 7.07 / 5.70
+   * - ss_hot
+     - 24.2 / 24.3
+     - 7.22 / 6.37
+   * - ff_hot
+     - 19.8 / 19.9
+     - 3.93 / 3.70
+   * - ff, -40 C, low passives, 1.98 V
+     - 11.7 / 11.8
+     - 3.11 / 2.97
+   * - ss, -40 C, high passives, 1.62 V
+     - 25.7 / 25.8
+     - 7.07 / 5.70
+   * - ff, 85 C, high passives, 1.62 V
+     - 21.7 / 21.7
+     - 5.71 / 5.22
+   * - ff, 85 C, low passives, 1.98 V
+     - 12.8 / 12.9
+     - 3.93 / 3.70
+
+The parked current on that bench is 0.15 to 0.28 uA. With the new resistor the regulation bench at
+tt and 1 uA gave the same figures as with the old one within 0.1 mV of mean and 0.7 mV of ripple
+(extracted core).
+
+Slow clock edges and the step limit
+-----------------------------------
+
+The slow-clock rows run the regulation bench with a clock of 30 ns edges and 45% duty through
+50 ohm, at 1 uA, with the step limited to 2 ns. At ss_cold the same deck was also run with a 1 ns
+limit (the sign-off run's deck, copied, its ``tran`` changed to ``tran 1n 100u 0 1n`` and read by
+``python3 -m gielift.post regulation``). Extracted core, retiming flip-flops of ratioed latches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - Mean (V)
+     - Ripple (mV)
+     - Switch drop (mV)
+     - Supply (uA)
+     - Largest gate voltage (V)
+     - Whole cycles
+   * - 2 ns
+     - 5.0113
+     - 107.7
+     - 1.09
+     - 11.17
+     - 3.30
+     - 7
+   * - 1 ns
+     - 5.0089
+     - 109.3
+     - 0.99
+     - 11.24
+     - 3.32
+     - 7
+
+The same case with the bench's ordinary 20 ns limit gave 5.0083 V and 102.1 mV at ss_cold, but at
+tt it showed a PH1 runt (7.6 ns) and 4.68 V on a well selector, which a 1 ns run does not show.
+With the earlier transmission-gate flip-flops the 20 ns run at ss_cold gave 5.250 V and 651 mV of
+ripple against 5.010 V and 109 mV at 1 ns, with 24 of 31 kicks coming after TRIP had been high for
+over a microsecond. The ordinary regulation rows keep the 20 ns limit, because their 2 ns clock
+edges are crossed in short steps.
+
+Pump core alone
+---------------
+
+``signoff sim signoff/gielift_pump.toml pump_core`` on the extracted core, phases from the bench
+with 3 ns edges through 50 ohm, the 100 pF decoupling MIM, 2 pF and 1 uA of photodiode and a
+20 MOhm res_xhigh_po for the divider's current. VHV passes through 4.94 to 5.67 V during the three
+periods where the drops are read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest drop at the end of transfer (mV)
+     - VHV over the read periods (V)
+   * - tt
+     - 1.00
+     - 5.19 to 5.38
+   * - ss_cold
+     - 0.99
+     - 4.94 to 5.07
+   * - ss_hot
+     - 1.47
+     - 5.03 to 5.19
+   * - ff_hot
+     - 1.00
+     - 5.42 to 5.67

@@ -7,7 +7,7 @@ neighbouring pump nodes, so it swings about a stage step plus the supply below t
 transfer, and whose n-well is tied to the higher of its source and drain by a cross-coupled pair.
 A 20 MOhm divider feeds VHV/5 to a hysteretic comparator against the 1.0 V reference, and the
 comparator gates the clock, so the pump runs in bursts. In test mode a mux puts the divider tap on
-ATEST.
+ATEST, once the comparator has tripped after enable.
 
 ```
                  +------------- RUN = not TRIP ---------------+
@@ -24,56 +24,68 @@ CLK, EN --> clkgen --PH1, PH2, PH1B--> pump --VHV--+-- 100 pF |
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with junction areas and estimated
-wire loads) in ngspice, from the sign-off run `signoff run signoff/gielift.toml` of `make test` on
+Every figure below is from the sign-off run `signoff run signoff/gielift.toml` of `make test` on
 this revision, at the four corners of `signoff/gielift.limits.toml` (tt; ss at 1.62 V and -40 C
 with low passives; ss at 1.62 V and 85 C with high passives; ff at 1.98 V and 85 C with high
-passives). `build/signoff/gielift/spec/table.md` holds the same run's full table. Nothing is
-extracted yet, and there is no model yet.
+passives). The pump core is its extracted layout (Magic, capacitance only) and the other blocks are
+xschem schematics with junction areas and estimated wire loads, all in ngspice.
+`build/signoff/gielift/spec/table.md` holds the same run's full table. There is no model yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Mean VHV, 1 uA (V) | 4.8 to 5.2 | 5.028 | 5.008 | 5.005 | 5.031 | met |
-| Mean VHV, 0 uA (V) | 4.8 to 5.2 | 5.042 | 5.026 | 5.017 | 5.012 | met |
-| Mean VHV over 16 mismatch samples, 0 and 1 uA (V) | 4.8 to 5.2 | 4.978 to 5.070 | | | | met |
-| Start-up, enable to 98% of the final mean (us) | at most 200 | 54.6 | 74.5 | 64.5 | 43.6 | met |
-| Ripple, worst of 0 and 1 uA (mV) | at most 250 | 152.7 | 110.1 | 114.8 | 183.3 | met |
-| Load step 0 to 1 uA and back (mV peak-to-peak) | at most 250 | 150.1 | 128.8 | 135.0 | 190.5 | met |
-| Switch drop at the end of transfer, 1 uA (mV) | at most 300 | 0.49 | 0.53 | 1.13 | 0.48 | met |
-| Supply current, 1 uA (uA) | at most 25 | 10.73 | | | | met |
-| ATEST against VHV/5 (%) | -1 to 1 | -0.213 | -0.156 | -0.172 | -0.155 | met |
-| Largest gate voltage in regulation (V) | at most 5 | 3.62 | 3.28 | 4.18 | 4.54 | met |
-| Largest gate voltage in start-up, disable and re-enable (V) | at most 5 | 4.21 | 4.02 | 3.83 | 4.24 | met |
-| Largest gate voltage entering test mode (V) | at most 5 | 3.63 | 3.27 | 4.18 | 4.54 | met |
-| VHV at TRIP's first rise after enable (V) | 4.8 to 5.2 | 5.077 | 5.069 | 5.059 | 5.112 | met |
-| VHV at TRIP's first rise, TEST_EN with EN (V) | 4.8 to 5.2 | 5.075 | 5.2005 | 4.842 | 4.845 | open at ss_cold |
-| Power efficiency, 1 uA (%, stretch) | at least 20 | 26.0 | | | | met |
+| Mean VHV, 1 uA (V) | 4.8 to 5.2 | 5.033 | 5.009 | 5.009 | 5.033 | met |
+| Mean VHV, 0 uA (V) | 4.8 to 5.2 | 5.033 | 5.027 | 5.023 | 5.015 | met |
+| Mean VHV over 16 mismatch samples, 0 and 1 uA (V) | 4.8 to 5.2 | 4.998 to 5.061 | | | | met |
+| Start-up, enable to 98% of the final mean (us) | at most 200 | 52.6 | 71.5 | 61.7 | 42.5 | met |
+| Ripple, worst of 0 and 1 uA (mV) | at most 250 | 155.9 | 112.9 | 118.6 | 189.8 | met |
+| Load step 0 to 1 uA and back (mV peak-to-peak) | at most 250 | 149.6 | 131.6 | 151.4 | 200.0 | met |
+| Switch drop at the end of transfer, 1 uA (mV) | at most 300 | 1.02 | 1.01 | 1.61 | 1.02 | met |
+| Switch drop, pump core alone near 5 V (mV) | at most 300 | 1.00 | 0.99 | 1.47 | 1.00 | met |
+| Supply current, 1 uA (uA) | at most 25 | 10.84 | | | | met |
+| ATEST against VHV/5 (%) | -1 to 1 | -0.222 | -0.160 | -0.181 | -0.243 | met |
+| Largest gate voltage in regulation (V) | at most 5 | 3.62 | 3.29 | 3.24 | 3.89 | met |
+| Largest gate voltage in start-up, disable and re-enable (V) | at most 5 | 4.21 | 4.06 | 3.87 | 4.25 | met |
+| Largest gate voltage entering test mode (V) | at most 5 | 3.66 | 3.29 | 3.24 | 3.89 | met |
+| VHV at TRIP's first rise after enable (V) | 4.8 to 5.2 | 5.090 | 5.064 | 5.071 | 5.107 | met |
+| VHV at TRIP's first rise, TEST_EN with EN (V) | 4.8 to 5.2 | 5.090 | 5.065 | 5.071 | 5.107 | met |
+| Mean VHV, 1 uA, clock of 30 ns edges and 45% duty (V) | 4.8 to 5.2 | 5.027 | 5.011 | 5.009 | 5.039 | met |
+| Ripple, 1 uA, clock of 30 ns edges and 45% duty (mV) | at most 250 | 148.2 | 107.7 | 116.8 | 190.6 | met |
+| Power efficiency, 1 uA (%, stretch) | at least 20 | 25.8 | | | | met |
 | Model start-up agreement, open-loop VHV, sequencer and flow rows | | | | | | not built |
+
+The pump core's own row comes from `signoff run signoff/gielift_pump.toml` (kind analog), which
+also holds the core's DRC (KLayout and Magic, no errors), LVS (matched) and extraction. The core is
+493.7 x 98.4 um (48,584 um2, reported only). The slow-clock rows run the regulation bench with a
+2 ns step limit, for the reason given in `doc/failures.rst`. The whole circuit was also run once
+at the corner crossings outside the four corners (`make crossings`), where every row was met
+(`doc/runs.rst`).
 
 Open rows and parts not yet built are listed in `signoff/pending`, each with its reason.
 
 ![VHV and the clock's bursts at tt with 1 uA](doc/regulation_tt.png)
 
-The plot is the regulation bench at tt with 1 uA of photocurrent, on the schematic, from
-`make sim`. Each burst starts when TRIP falls, and two PH1 kicks of about 70 mV take VHV back
+The plot is the regulation bench at tt with 1 uA of photocurrent, with the extracted pump core and
+the other blocks as schematics, from `make sim`. Each burst starts when TRIP falls, and two PH1 kicks of about 70 mV take VHV back
 over the comparator's upper threshold.
 
 ## Blocks
 
 | Cell | Ports | Schematic |
 |---|---|---|
-| `gielift_clkgen` | VDD VSS CLK EN RUN PH1 PH2 PH1B | input inverters, EN and RUN flip-flops on CLK's falling edge, NOR non-overlap, PH1B, tapered drivers |
-| `gielift_pump` | VDD VSS PH1 PH2 PH1B VHV | five stages of 10 pF cap_mim_m3_1, switch, auxiliary inverter, well selectors, discharge and gate-clamp diodes; output diode |
+| `gielift_clkgen` | VDD VSS CLK EN RUN PH1 PH2 PH1B | input inverters, EN and RUN flip-flops of ratioed latches on CLK's falling edge, NOR non-overlap with a res_high_po dead time, PH1B, tapered drivers |
+| `gielift_pump` | VDD VSS PH1 PH2 PH1B VHV | five stages of 10 pF cap_mim_m3_1, switch, auxiliary inverter, well selectors, discharge and gate-clamp diodes; output diode. Drawn by `layout/gielift_pump.tcl` (493.7 x 98.4 um) |
 | `gielift_divider` | VHV TAP VSS | 20 x 1 MOhm res_xhigh_po units with dummies, 2.6 pF speed-up capacitor |
 | `gielift_comp` | VDD VSS EN INP INN TRIP | resistor-biased NMOS pair with cross-coupled load, output stage; TRIP low while EN is low |
-| `gielift_mux` | VDD VSS EN TEST_EN TAP VREF ATEST | two transmission-gate changeovers, 10 pF dummy; the unselected side held at VREF, or at VSS while EN is low |
+| `gielift_mux` | VDD VSS EN TEST_EN TRIP TAP VREF ATEST | two transmission-gate changeovers, 10 pF dummy, a latch that arms the changeover at the first trip; the unselected side held at VREF, or at VSS while EN is low |
 | `gielift` (top, `spice/gielift.spice`) | VDD VSS CLK EN VREF TEST_EN VHV ATEST TRIP | the leaves, the RUN inverter and 100 pF of cap_mim_m3_1 on VHV |
 
 The schematics in `xschem/` are typed out by the `gen_*.py` script beside each one, which carries
-the reason for every size; `doc/pump_sizing.rst` works the stage sizing from the pumping-gain
+the reason for every size. The pump core's layout is drawn by the Magic script
+`layout/gielift_pump.tcl` from the kit's device generators, and `doc/pump_sizing.rst` describes its
+floorplan and extraction; `doc/pump_sizing.rst` works the stage sizing from the pumping-gain
 equation. `doc/design_review.rst` is the review of the plan and what covers each finding, and
 `doc/failures.rst` the design failures met on the way. `doc/runs.rst` records the runs made once
-outside CI (precharge agreement, block crossings, comparator offset).
+outside CI (precharge agreement, crossings, dead time, step-limit comparison, comparator offset).
 
 ## Use
 
@@ -82,9 +94,11 @@ make          # netlist every schematic into build/schematic
 make sim      # typical regulation bench, and its plot in doc/regulation_tt.png
 make test     # measurement tests, then signoff run on each configuration in signoff/
 make blocks   # the block benches at tt, outside sign-off
+make crossings   # the whole circuit at the corner crossings, outside CI (doc/runs.rst)
+make layout-png  # doc/layout_pump.png from the drawn core
 ```
 
-These need ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which
+These need ngspice, xschem, Magic and the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which
 judges the benches against the specification's rows. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list. `make sim` and `make test` install numpy, matplotlib and pytest for `python3` where they
