@@ -3,8 +3,9 @@ Gielift regulation: output precharged, photodiode load {iload}
 .param precharge=4.95
 .param clk_edge=2n
 .param clk_duty=0.5
-* Across a slow clock edge ngspice can settle a retiming latch in its other state inside one
-* long step, so the slow-clock rows run with a 2 ns step limit (doc/failures.rst).
+* The step is limited to 20 ns because a 100 ns limit let a step across a clock edge flip the
+* clock driver's retiming latch at ff_hot. Across a slow clock edge ngspice can still settle a
+* latch in its other state inside one step, so the slow-clock rows set 2 ns (doc/failures.rst).
 .param step_limit=20n
 .csparam load={iload}
 .csparam step={step_limit}
@@ -42,9 +43,7 @@ set num_threads=1
 save vdd vhv en trip atest xdut.ph1 xdut.ph2 xdut.ph1b xdut.tap i(vdd)
 save xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n3 xdut.xpump.n4 xdut.xpump.n5 xdut.xpump.gate1 xdut.xpump.gate2 xdut.xpump.gate3 xdut.xpump.gate4 xdut.xpump.gate5 xdut.xpump.well1 xdut.xpump.well2 xdut.xpump.well3 xdut.xpump.well4 xdut.xpump.well5 xdut.xpump.well_out
 * At no load the bursts alternate between one and two kicks, whose cycle means differ by
-* about 36 mV at tt, so the run holds five or more limit cycles after settling. The step is
-* limited to 20 ns because a 100 ns limit let a step across a clock edge flip the clock
-* driver's retiming latch at ff_hot.
+* about 36 mV at tt, so the run holds five or more limit cycles after settling.
 if load < 0.5e-6
   tran 5n 400u 0 $&step
 else

@@ -18,7 +18,7 @@ CLK, EN --> clkgen --PH1, PH2, PH1B--> pump --VHV--+-- 100 pF |
                                        divider /5 --TAP--> comp +--TRIP-->
                                                      |       ^
                                                      |      VREF
-                                 EN, TEST_EN --> mux (10 pF dummy) <-- VREF
+                           EN, TEST_EN, TRIP --> mux (10 pF dummy) <-- VREF
                                                      +--> ATEST
 ```
 
