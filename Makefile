@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCKS := clkgen_block divider_block comp_block mux_block
 
-.PHONY: all sim test deps blocks crossings clean
+.PHONY: all sim test deps blocks crossings noise clean
 
 all: $(NETLISTS)
 
@@ -72,6 +72,10 @@ crossings: all deps
 		signoff sim crossings/gielift.toml regulation startup --corner $$corner -D scale=$$scale \
 			--samples 0 -j 4 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 		grep -E '^(row|regulation|startup)' build/crossings/$$corner.log; done
+
+# output noise estimate from .noise at operating points, outside CI (doc/datasheet.rst)
+noise: all
+	$(PYTHON) -m gielift.noise --corners tt ss_cold ss_hot ff_hot | tee build/noise/noise.log
 
 clean:
 	rm -rf build

@@ -1,6 +1,8 @@
 Gielift regulation: output precharged, photodiode load {iload}
 .include $ROOT/spice/gielift.spice
-.param precharge=4.95
+* vref other than 1.0 V is for the absolute maximum ratings, not for a row
+.param vref=1.0
+.param precharge={4.95*vref}
 .param clk_edge=2n
 .param clk_duty=0.5
 * The step is limited to 20 ns because a 100 ns limit let a step across a clock edge flip the
@@ -19,7 +21,7 @@ vclk clk_drive 0 pulse(0 {vdd} 0.5u {clk_edge} {clk_edge} {clk_duty*1u-clk_edge}
 rclk clk_drive clk 50
 ven en_drive 0 pulse(0 {vdd} 2.2u 5n 5n 1 2)
 ren en_drive en 1k
-vref vref_drive 0 1.0
+vref vref_drive 0 {vref}
 rref vref_drive vref 1k
 vtest test_drive 0 0
 rtest test_drive test_en 1k
