@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCKS := clkgen_block divider_block comp_block mux_block
 
-.PHONY: all sim test deps blocks crossings noise clean
+.PHONY: all sim test deps blocks crossings noise model-sweeps clean
 
 all: $(NETLISTS)
 
@@ -72,6 +72,16 @@ crossings: all deps
 		signoff sim crossings/gielift.toml regulation startup --corner $$corner -D scale=$$scale \
 			--samples 0 -j 4 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 		grep -E '^(row|regulation|startup)' build/crossings/$$corner.log; done
+
+# Model sweeps outside CI: the model bench at tt fits the model, then the fit runs VHV and
+# efficiency against load (0 to 10 uA) and start-up against supply; plots into doc/
+model-sweeps: all deps
+	signoff sim signoff/gielift.toml model --corner tt --samples 0 --out build/model_sweeps/run \
+		| tee build/model_sweeps.log
+	$(PYTHON) -m gielift.fit --sweep build/model_sweeps/tt --params build/model_sweeps/run/spec/model/tt/fit.svh
+	cp build/model_sweeps/tt/vhv_load.png build/model_sweeps/tt/efficiency_load.png \
+		build/model_sweeps/tt/startup_supply.png doc/
+	cat build/model_sweeps/tt/load_sweep.csv build/model_sweeps/tt/supply_sweep.csv
 
 # output noise estimate from .noise at operating points, outside CI (doc/datasheet.rst)
 noise: all
