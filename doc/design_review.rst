@@ -32,7 +32,7 @@ Findings of the plan's review
      - serious
      - The tap carries about 10 pF in both modes (the mux swaps a 10 pF dummy for ATEST), and the
        speed-up capacitor is a quarter of the tap's capacitance, so the divider is flat in both modes.
-     - ``startup`` at every corner, ``model_startup`` (pending), and the ``testmode`` bench, which
+     - ``startup`` and ``model_startup`` at every corner, and the ``testmode`` bench, which
        enters test mode with ATEST's load at 0 V.
    * - 3
      - The same lead network leaves the tap 32 mV low when the comparator releases, so the mean sits
@@ -60,12 +60,14 @@ Findings of the plan's review
      - The switch_drop row names the extracted core, but no configuration ran DRC, LVS or extraction.
      - moderate
      - Once drawn, the pump core gets its layout key and a configuration of kind analog.
-     - Pending until the core is drawn.
+     - ``signoff/gielift_pump.toml`` (kind analog: DRC, LVS, extraction and ``core_switch_drop``),
+       and every row of ``signoff/gielift.toml`` on the extracted core.
    * - 7
      - The sequencer had no reset, and with WIN_LO at 0 it passed a pump that never trips.
      - moderate
      - A power-on reset, DONE set only by the first trip, PASS only while DONE is high.
-     - Pending until the sequencer is built (``sequencer_reset`` and ``sequencer_bench``).
+     - ``sequencer_reset`` (no unknown output after reset in Icarus) and ``sequencer_bench``, whose
+       cases include a pump that never trips (DONE and PASS stay low) and windows at both edges.
    * - 8
      - In each dead time, and while parked with both phases low, the pull-down of stages 3 to 5 opens
        its switch while node k sits above node k-1. At ss_cold switch 5 returns about 18% of a kick.
@@ -113,14 +115,15 @@ Cases from the second reading
      - serious
      - The mux takes EN, and while EN is low it holds whichever capacitor is off the tap at VSS.
      - The row ``startup_test_entry``: the start-up bench with TEST_EN rising together with EN, VHV at
-       TRIP's first rise. The charge dump is gone (4.84 to 5.20 V over the corners), but the row is
-       open at ss_cold by 0.5 mV, because in test mode the tap carries the tester's fixed 10 pF while
-       the speed-up capacitor moves with the MIM corner.
+       TRIP's first rise (met at every corner since the mux changes over only after the first trip,
+       finding S3). The sequencer's testbench raises EN and TEST_EN together around the model.
    * - R3
      - TRIP has no defined level while disabled, so a sequencer can latch a false first trip.
      - moderate
      - TRIP is low while EN is low and until the comparator's bias has settled.
-     - The row ``startup_trip``: VHV at TRIP's first rise after enable, at every corner.
+     - The row ``startup_trip``: VHV at TRIP's first rise after enable, at every corner. The model
+       holds TRIP low while EN is low, and the sequencer's testbench holds EN low for 6 ms before an
+       enable and checks that nothing is counted.
    * - R4
      - A cold start that settles at 4.0 V passes the start-up row, since 98% of a wrong mean is crossed
        early.

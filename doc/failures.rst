@@ -150,3 +150,44 @@ Switches drawn at twice their width
 Thick-oxide marker disagreement
    Magic reported a CIF error on the HVI layer ("parent and child disagree") while the stage-2
    pull-down stood close to a VSS tap column. Moving it 0.5 um further away removed it.
+
+Model and sequencer
+-------------------
+
+The plain pumping-gain model started up 10 to 18% fast
+   During start-up the switches of stages 4 and 5 stop with 0.3 to 1.6 V left across them,
+   because their gate rail (node k-2) lags its own node, so the transistors' ramp is nearly
+   linear (about 12 pC a period at tt) and not the RC curve of the pumping-gain equation. The fit
+   now reads every half period of the core's held-output runs and gives stages 3 to 5 a gate-drive
+   limit, a straight line of the drive left against the drop left. With it the model is within
+   2.3% at every corner.
+
+A fixed output capacitance cost 8 to 9% at ss and ff
+   The decoupling MIM moves about 12% each way with the capacitor corner (90 to 115 pF measured),
+   so a fixed 102 pF in the model put its start-up off by 8 to 9% at ss_cold and ff_hot. The output
+   capacitance now comes from the VHV network's own run at the corner.
+
+The fitted capacitances fell up the ladder
+   The first fit gave flying capacitances from 10.3 pF at node 1 down to 7.7 pF at node 5, because
+   the transfer starts inside the clock edge and the phases sag under load. The fit now takes off
+   the phase's own movement and reads both nodes of a switch in the same window.
+
+The model's mean was 14 mV low at tt
+   With the output diode treated as off once PH1 had settled, the model ran bursts of one kick
+   where the transistors ran two. The diode keeps conducting below its threshold while PH1 stays
+   high, its drop falling by about 49 mV an e-fold of time, and the model now follows that.
+
+Icarus hung on a decision time
+   Rounding the comparator's predicted decision to 1 ps let an event schedule itself at the
+   current time, and the simulation never advanced. Decisions within 1 ps of now are taken at
+   once.
+
+The late-trip case of the sequencer's testbench never tripped
+   A 1.1 V supply on the model gave a pump that never trips, and steady loads near the pump's
+   limit tripped at times that moved a lot for a small change (9.3 uA tripped at 290 us, 9.5 uA
+   never). The case now loads the model with 30 uA for 300 clocks and then 1 uA, which trips at
+   about 351 us, past the count's full scale.
+
+A reset at time zero raced the flip-flops
+   In Icarus, asserting rst_n at exactly time zero can race the flip-flops' own processes. The
+   reset test asserts it 1 ns in.

@@ -233,3 +233,77 @@ periods where the drops are read.
    * - ff_hot
      - 1.00
      - 5.42 to 5.67
+
+Model sweeps
+------------
+
+``make model-sweeps`` runs the model bench at tt (fits from the extracted pump core and the
+schematic blocks) and then the tt fit in Icarus over load and supply. The figures are in the
+datasheet's section on the model. The model regulates within 4.98 to 5.04 V up to 8 uA at 1.8 V
+and reaches 4.85 V at 10 uA, where it no longer trips. Start-up at 1 uA runs from 64.5 us at
+1.62 V to 44.5 us at 1.98 V with the tt fit at every supply, so the sweep leaves out the other
+corners' process and temperature.
+
+The model bench's own transistor start-up deck (``benches/model/startup.sp``) was run once at tt
+with a 2 ns step limit: the start-up came out at 52.558 us against 52.556 us with its 20 ns limit.
+
+Output noise
+------------
+
+``make noise`` runs three ``.noise`` decks in ``benches/noise/`` at the four corners, with the
+schematic blocks: the parked output (pump parked with PH1 high, VHV held at 5.0 V by noiseless
+bench currents, the divider, the tap's dummy and the output capacitance), the comparator 1 mV below
+its upper threshold referred to its input, and the tap with VHV held. The results are in the
+datasheet's noise section (0.36 to 0.49 mV rms of trip-level wander at VHV). Two things were found on
+the way. The kit's res_xhigh_po is silent in ``.noise`` (a 1 MOhm unit read 1.75 nV/rtHz, the noise
+of its end resistors alone, against 129 nV/rtHz for 4kTR), so the decks add each resistor's thermal
+noise by a linear resistor beside a noiseless negative one. And a DC sweep of the comparator took
+the other branch under gmin stepping and gave a threshold of +0.85 mV, so the threshold comes from
+a 0.5 mV/us transient ramp (+6.15 mV at tt). Pump switch XMN2, fully on, reads nan noise at tt
+with no load and at ss_cold, which is the kit's negative thermal noise; its share is about
+4e-23 V2 and the runner leaves it out.
+
+VREF above 1.0 V
+----------------
+
+The regulation bench at ff_hot with 1 uA and VREF at 1.1 and 1.2 V (``signoff sim
+signoff/gielift.toml regulation --corner ff_hot --samples 0 --at iload=1e-6 --at vref=1.1,1.2``,
+extraction), with the normal clock and with the slow clock of 30 ns edges and 45% duty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VREF (V)
+     - Mean VHV (V)
+     - Ripple (mV)
+     - Largest gate voltage (V)
+     - Same, slow clock (V)
+   * - 1.1
+     - 5.539
+     - 177.5
+     - 3.90
+     - 4.01
+   * - 1.2
+     - 6.030
+     - 157.8
+     - 3.92
+     - 4.02
+
+Planted circuit fault on the model
+----------------------------------
+
+With ``tests/cases/faults/stage2_rail_on_vss.patch`` applied to a copy, the pump core's own bench
+(``signoff sim signoff/gielift_pump.toml pump_core``, extraction) left 1.547 V across switch 2 at the
+end of transfer at ss_cold. The model bench on the same copy gave a switch loss of 1682 mV at tt,
+an open-loop VHV of 5.87 V against 8.00 V, and a start-up 3.8% off the transistors' 79.5 us; at
+ss_cold, ss_hot and ff_hot the transistor start-up did not settle within 4.8 to 5.2 V by 160 us
+(3.66 V at ss_cold), so the bench gave no figures there.
+
+Sequencer mutations
+-------------------
+
+Besides the planted counter fault (8 failures), eight changes to copies of
+``rtl/gielift_seq.sv`` were run once through the sequencer's testbench, among them window compares
+off by one, a one-flip-flop synchroniser, no clear when EN falls, an asynchronous reset release,
+PASS without DONE, and later trips not ignored. Each gave 5 to 65 failures. A copy with the reset
+taken off COUNT gave 13 unknowns in the reset test.

@@ -29,7 +29,10 @@ this revision, at the four corners of `signoff/gielift.limits.toml` (tt; ss at 1
 with low passives; ss at 1.62 V and 85 C with high passives; ff at 1.98 V and 85 C with high
 passives). The pump core is its extracted layout (Magic, capacitance only) and the other blocks are
 xschem schematics with junction areas and estimated wire loads, all in ngspice.
-`build/signoff/gielift/spec/table.md` holds the same run's full table. There is no model yet.
+`build/signoff/gielift/spec/table.md` holds the same run's full table. The model rows come from the
+model bench, which fits the real-number model from block runs at the corner and runs a transistor
+start-up beside it. The datasheet, with every figure's run and source, is
+[`doc/datasheet.rst`](doc/datasheet.rst).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -51,7 +54,13 @@ xschem schematics with junction areas and estimated wire loads, all in ngspice.
 | Mean VHV, 1 uA, clock of 30 ns edges and 45% duty (V) | 4.8 to 5.2 | 5.027 | 5.011 | 5.009 | 5.039 | met |
 | Ripple, 1 uA, clock of 30 ns edges and 45% duty (mV) | at most 250 | 148.2 | 107.7 | 116.8 | 190.6 | met |
 | Power efficiency, 1 uA (%, stretch) | at least 20 | 25.8 | | | | met |
-| Model start-up agreement, open-loop VHV, sequencer and flow rows | | | | | | not built |
+| Model start-up against the transistors (%) | at most 15 | 1.81 | 0.04 | 1.22 | 2.25 | met |
+| Largest switch loss in the model's fit (mV) | at most 300 | 0.97 | 0.97 | 1.96 | 0.97 | met |
+| Open-loop VHV at 1.62 V and 1 uA, model (V, stretch) | at least 6.0 | 8.00 | 7.70 | 8.13 | 8.23 | met |
+| Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | | | | met |
+| Sequencer setup / hold slack, slow corner (ns) | at least 0 | 596.80 / 0.21 | | | | met |
+| Sequencer setup / hold slack, fast corner (ns) | at least 0 | 598.99 / 0.14 | | | | met |
+| Sequencer routing violations | 0 | 0 | | | | met |
 
 The pump core's own row comes from `signoff run signoff/gielift_pump.toml` (kind analog), which
 also holds the core's DRC (KLayout and Magic, no errors), LVS (matched) and extraction. The core is
@@ -60,7 +69,16 @@ also holds the core's DRC (KLayout and Magic, no errors), LVS (matched) and extr
 at the corner crossings outside the four corners (`make crossings`), where every row was met
 (`doc/runs.rst`).
 
-Open rows and parts not yet built are listed in `signoff/pending`, each with its reason.
+The sequencer's rows run once, at tt: its testbench and reset test in Icarus, and its flow, the
+stock sky130hd OpenROAD flow at a 1 us period timed at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners with a 5% derate. `signoff/pending` lists open rows and parts
+not yet built, each with its reason, and is empty on this revision.
+
+Four planted faults are run by sign-off, each a patch applied to a copy: the divider's tap one
+unit too low (caught by `vhv_typical`), stage 2's pull-down drawn on VSS (caught by
+`model_switch_loss` through the model's fit), a selector's gates not crossed in the pump's layout
+(caught by LVS in `signoff/gielift_pump.toml`), and a sequencer counter that wraps (caught by
+`sequencer_bench`).
 
 ![VHV and the clock's bursts at tt with 1 uA](doc/regulation_tt.png)
 
@@ -78,6 +96,8 @@ over the comparator's upper threshold.
 | `gielift_comp` | VDD VSS EN INP INN TRIP | resistor-biased NMOS pair with cross-coupled load, output stage; TRIP low while EN is low |
 | `gielift_mux` | VDD VSS EN TEST_EN TRIP TAP VREF ATEST | two transmission-gate changeovers, 10 pF dummy, a latch that arms the changeover at the first trip; the unselected side held at VREF, or at VSS while EN is low |
 | `gielift` (top, `spice/gielift.spice`) | VDD VSS CLK EN VREF TEST_EN VHV ATEST TRIP | the leaves, the RUN inverter and 100 pF of cap_mim_m3_1 on VHV |
+| `gielift_seq` (`rtl/gielift_seq.sv`) | clk rst_n en trip win_lo[7:0] win_hi[7:0] count[7:0] done pass | SystemVerilog: reset synchroniser, two-flip-flop synchronisers on EN and TRIP, saturating 8-bit count, DONE at the first trip, window compare |
+| `gielift_model` (`model/gielift_model.sv`) | CLK EN TEST_EN, real VDD VREF ILOAD, real VHV ATEST, TRIP | real-number model of the pump, divider, comparator, clock gating and mux, fitted per corner |
 
 The schematics in `xschem/` are typed out by the `gen_*.py` script beside each one, which carries
 the reason for every size. The pump core's layout is drawn by the Magic script
@@ -96,9 +116,12 @@ make test     # measurement tests, then signoff run on each configuration in sig
 make blocks   # the block benches at tt, outside sign-off
 make crossings   # the whole circuit at the corner crossings, outside CI (doc/runs.rst)
 make layout-png  # doc/layout_pump.png from the drawn core
+make model-sweeps  # model at tt: VHV and efficiency against load, start-up against supply (doc/)
+make noise       # output noise estimate from .noise at the four corners, outside CI
 ```
 
-These need ngspice, xschem, Magic and the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which
+These need ngspice, xschem, Magic, Icarus Verilog, the stock OpenROAD flow under `$FLOW_HOME` and
+the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which
 judges the benches against the specification's rows. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list. `make sim` and `make test` install numpy, matplotlib and pytest for `python3` where they
