@@ -150,7 +150,7 @@ in ``doc/runs.rst``.
      - extraction, CI sign-off (regulation)
    * - Ripple
      - 0 to 1 uA
-     - 112.9
+     - 104.8
      - 155.9
      - 189.8
      - mV pp
@@ -351,7 +351,11 @@ The production test uses the sequencer with the pump in test mode:
 6. Drop EN. The sequencer clears COUNT, DONE and PASS three CLK edges later and is ready for the
    next test.
 
-SEQ_WINDOW
+A cold start with every node at 0 V and 1 uA counted 55 at tt, 75 at ss_cold, 65 at ss_hot and 44
+at ff_hot, the same with TEST_EN rising together with EN (CLK rising edges between EN's rise and
+TRIP's first rise in the CI sign-off start-up bench, extraction). The model's testbench counts 54 at
+tt. The mismatch run, other loads and the tester's own timing were not run for the count, so the
+window is left to the test program; a window of 44 to 75 holds the four corners with no margin.
 
 The model
 ---------

@@ -191,3 +191,12 @@ The late-trip case of the sequencer's testbench never tripped
 A reset at time zero raced the flip-flops
    In Icarus, asserting rst_n at exactly time zero can race the flip-flops' own processes. The
    reset test asserts it 1 ns in.
+
+The planted stage-2 fault was not counted as caught
+   With stage 2's pull-down drawn on VSS, the whole circuit no longer settled within 4.8 to
+   5.2 V by the end of the model bench's 160 us start-up at ss_cold, ss_hot and ff_hot, and the
+   bench exited with an error there. Sign-off takes a row that errors at some corners as not
+   measured, not as a miss, so the fault did not count as caught although the switch loss read
+   1682 mV at tt. The fitted figures do not depend on the transistor start-up, so the bench now
+   prints them at every corner and leaves out only the start-up comparison when a start-up does
+   not settle; model_startup then fails as not measured.

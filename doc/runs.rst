@@ -294,10 +294,35 @@ Planted circuit fault on the model
 
 With ``tests/cases/faults/stage2_rail_on_vss.patch`` applied to a copy, the pump core's own bench
 (``signoff sim signoff/gielift_pump.toml pump_core``, extraction) left 1.547 V across switch 2 at the
-end of transfer at ss_cold. The model bench on the same copy gave a switch loss of 1682 mV at tt,
-an open-loop VHV of 5.87 V against 8.00 V, and a start-up 3.8% off the transistors' 79.5 us; at
-ss_cold, ss_hot and ff_hot the transistor start-up did not settle within 4.8 to 5.2 V by 160 us
-(3.66 V at ss_cold), so the bench gave no figures there.
+end of transfer at ss_cold. The model bench on such a copy (``signoff sim signoff/gielift.toml model
+--corner tt,ss_cold,ss_hot,ff_hot``) gave these figures, against 0.97 to 1.96 mV of switch loss and
+7.70 to 8.23 V open loop without the fault:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Corner
+     - Switch loss (mV)
+     - Open-loop VHV (V)
+     - Start-up, transistors / model (us)
+   * - pull-down on VSS
+     - tt / ss_cold / ss_hot / ff_hot
+     - 1682 / 1550 / 1658 / 1819
+     - 5.87 / 5.79 / 6.19 / 5.90
+     - 79.5 / 76.5 at tt; the transistors did not settle by 160 us elsewhere
+   * - pull-down on VDD
+     - tt / ss_cold / ss_hot / ff_hot
+     - 899 / 995 / 764 / 805
+     - 7.03 / 6.56 / 7.35 / 7.42
+     - 75.5 / 67.5 at tt, 97.6 / 81.5 at ss_hot, 47.6 / 46.5 at ff_hot; not settled at ss_cold
+
+The second row is the same slip made the other way, stage 2 given node k-2 (node 0, VDD) as its
+rail like stages 3 to 5, in the generator and in the layout (the pull-down's source dropped to the
+VDD bar, extended to reach it). LVS of that copy matched its own schematic. It is the failing case
+of the plan's review, finding 1, and it is not a planted fault of CI. Both copies miss
+model_switch_loss at every corner. The model's start-up then departs from the transistors by up to
+16%, since the model's gate-drive limit covers stages 3 to 5 only.
 
 Sequencer mutations
 -------------------

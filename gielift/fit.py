@@ -445,21 +445,11 @@ def bench():
     (folder / "fit.svh").write_text(parameter_file(fit))
 
     binary = compile_model(folder)
-    model_time, model_mean = model_startup(run_model(binary, folder, "model_startup", vdd=vdd, iload=LOAD, vref=1.0))
     open_v = open_loop(run_model(binary, folder, "model_open", vdd=OPEN_LOOP_VDD, iload=LOAD, vref=OPEN_LOOP_VREF,
                                  stop=OPEN_LOOP_STOP))
-
-    simulate("startup", folder, header, netlist)
-    transistor_time, transistor_mean = transistor_startup(folder, vdd)
-
     loss = max(fit[f"SWITCH_LOSS{k}"] for k in range(1, 6))
-    return {
-        "startup_error_pct": 100.0 * abs(model_time - transistor_time) / transistor_time,
+    figures = {
         "vhv_open_v": open_v,
-        "startup_us": 1e6 * transistor_time,
-        "model_startup_us": 1e6 * model_time,
-        "final_mean_v": transistor_mean,
-        "model_final_mean_v": model_mean,
         "cs_ratio_pct": 100.0 * max(fit[f"PARASITIC_C{k}"] / fit[f"FLYING_C{k}"] for k in range(1, 6)),
         "switch_loss_mv": 1e3 * loss,
         "diode_drop_mv": 1e3 * fit["DIODE_DROP"],
@@ -468,6 +458,30 @@ def bench():
         "divider_ratio": fit["DIVIDER_RATIO"],
         "gating_latency_ns": 1e9 * latency,
     }
+
+    # A start-up that has not settled within 4.8 to 5.2 V by the end of its run has no start-up
+    # time. The comparison is then left out, so model_startup fails as not measured, while the
+    # fitted figures, which do not depend on it, are still printed.
+    simulate("startup", folder, header, netlist)
+    starts = {}
+    for side, measure in (
+            ("model", lambda: model_startup(run_model(binary, folder, "model_startup", vdd=vdd, iload=LOAD,
+                                                      vref=1.0))),
+            ("transistor", lambda: transistor_startup(folder, vdd))):
+        try:
+            starts[side] = measure()
+        except w.MeasureError as error:
+            print(f"gielift.fit: no {side} start-up time: {error}", file=sys.stderr)
+    if "model" in starts:
+        figures["model_startup_us"] = 1e6 * starts["model"][0]
+        figures["model_final_mean_v"] = starts["model"][1]
+    if "transistor" in starts:
+        figures["startup_us"] = 1e6 * starts["transistor"][0]
+        figures["final_mean_v"] = starts["transistor"][1]
+    if len(starts) == 2:
+        model_time, transistor_time = starts["model"][0], starts["transistor"][0]
+        figures["startup_error_pct"] = 100.0 * abs(model_time - transistor_time) / transistor_time
+    return figures
 
 
 # Sweeps of a fitted model, for the datasheet
