@@ -320,8 +320,8 @@ Operating modes
    * - Disabled
      - EN low
      - The clock parks with PH1 high and PH2 low, so every switch is off or finishing a forward
-       transfer. The comparator is off and holds TRIP low. The mux holds ATEST and the 10 pF dummy
-       at VSS. VHV discharges through the divider (about 0.25 uA at 5 V) and the photodiode.
+       transfer. The comparator is off and holds TRIP low. The 10 pF dummy stays on the tap and
+       the mux holds ATEST at VSS. VHV discharges through the divider (about 0.25 uA at 5 V) and the photodiode.
    * - Start-up
      - EN rises
      - The clock runs from the next CLK fall. The pump raises VHV by about 12 pC a period until
@@ -342,9 +342,9 @@ The production test uses the sequencer with the pump in test mode:
 
 1. Release rst_n after power-up, with EN low, and set WIN_LO and WIN_HI.
 2. Raise EN, with TEST_EN high. The sequencer's count starts two CLK edges after EN's rise.
-3. At the first trip the sequencer latches the count and raises DONE on the third CLK edge after TRIP's rise. The count is
-   the number of CLK rising edges between EN's rise and TRIP's rise, so at 1 MHz it is the time to
-   the first trip in microseconds, and it stops at 255.
+3. At the first trip the sequencer latches the count and raises DONE on the third CLK edge after
+   TRIP's rise. The count is the number of CLK rising edges between EN's rise and TRIP's rise, so
+   at 1 MHz it is the time to the first trip in microseconds, and it stops at 255.
 4. PASS is high while DONE is high and WIN_LO <= COUNT <= WIN_HI. A pump that never trips leaves
    DONE and PASS low.
 5. Read ATEST against VREF: it is VHV/5 within -0.24 to -0.16 % over the corners.

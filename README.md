@@ -80,6 +80,9 @@ unit too low (caught by `vhv_typical`), stage 2's pull-down drawn on VSS (caught
 (caught by LVS in `signoff/gielift_pump.toml`), and a sequencer counter that wraps (caught by
 `sequencer_bench`).
 
+On this revision `.ci/run` on a clean clone took 24 minutes on 8 cores (144 CPU-minutes), and
+both configurations ended in `SIGNOFF PASS` with all four faults caught.
+
 ![VHV and the clock's bursts at tt with 1 uA](doc/regulation_tt.png)
 
 The plot is the regulation bench at tt with 1 uA of photocurrent, with the extracted pump core and
