@@ -81,7 +81,8 @@ unit too low (caught by `vhv_typical`), stage 2's pull-down drawn on VSS (caught
 `sequencer_bench`).
 
 On this revision `.ci/run` on a clean clone took 24 minutes on 8 cores (144 CPU-minutes), and
-both configurations ended in `SIGNOFF PASS` with all four faults caught.
+both configurations ended in `SIGNOFF PASS` with all four faults caught. `signoff run --release` on the
+same clone also ended in `SIGNOFF PASS` for both configurations.
 
 ![VHV and the clock's bursts at tt with 1 uA](doc/regulation_tt.png)
 
