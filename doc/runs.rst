@@ -317,8 +317,8 @@ end of transfer at ss_cold. The model bench on such a copy (``signoff sim signof
      - 7.03 / 6.56 / 7.35 / 7.42
      - 75.5 / 67.5 at tt, 97.6 / 81.5 at ss_hot, 47.6 / 46.5 at ff_hot; not settled at ss_cold
 
-The second row is the same slip made the other way, stage 2 given node k-2 (node 0, VDD) as its
-rail like stages 3 to 5, in the generator and in the layout (the pull-down's source dropped to the
+The second row (``tests/cases/faults/stage2_rail_on_vdd.patch``) is the same slip made the other
+way, stage 2 given node k-2 (node 0, VDD) as its rail like stages 3 to 5, in the generator and in the layout (the pull-down's source dropped to the
 VDD bar, extended to reach it). LVS of that copy matched its own schematic. It is the failing case
 of the plan's review, finding 1, and it is not a planted fault of CI. Both copies miss
 model_switch_loss at every corner. The model's start-up then departs from the transistors by up to

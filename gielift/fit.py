@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 MODEL = [ROOT / "model" / "gielift_model.sv", ROOT / "model" / "gielift_model_tb.sv"]
 
-PERIOD = 1e-6
+PERIOD = post.PERIOD
 SETTLED = 100e-6
 OPEN_LOOP_VDD = 1.62
 OPEN_LOOP_STOP = 1e-3

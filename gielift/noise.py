@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,13 +23,16 @@ DIVIDER_RATIO = 5
 BOLTZMANN = 1.380649e-23
 VHV_CAPACITANCE = 102e-12
 
-# process, supply, temperature, resistors, capacitors (signoff/gielift.limits.toml)
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "typical", "typical"),
-    "ss_cold": ("ss", 1.62, -40, "low", "low"),
-    "ss_hot": ("ss", 1.62, 85, "high", "high"),
-    "ff_hot": ("ff", 1.98, 85, "high", "high"),
-}
+
+def limit_corners():
+    """process, supply, temperature, resistors and capacitors of each corner of the limits file"""
+    limits = tomllib.loads((ROOT / "signoff" / "gielift.limits.toml").read_text())
+    return {corner["name"]: (corner["process"], corner["vdd"], corner["temp"],
+                             corner.get("res", "typical"), corner.get("cap", "typical"))
+            for corner in limits["corner"]}
+
+
+CORNERS = limit_corners()
 
 FIGURES = {
     "parked": [
