@@ -1,24 +1,11 @@
-# Gielift: schematics to netlists, the typical bench, and the sign-off run
+# Gielift: the pump core's layout, the typical bench, and the sign-off run
 
 PYTHON ?= python3
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := gielift_clkgen gielift_pump gielift_divider gielift_comp gielift_mux
-NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCKS := clkgen_block divider_block comp_block mux_block
 
 .PHONY: all sim test deps blocks crossings noise model-sweeps clean
-
-all: $(NETLISTS)
-
-# xschem exits 0 on a missing symbol and only comments it, so that fails here
-build/schematic/%.spice: xschem/%.sch
-	@mkdir -p build/schematic "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-		-o build/schematic --netlist_filename $*.spice $<
-	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
-	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
 # pump core layout; Magic exits 0 on a script error, so a missing GDS is the failure
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -67,7 +54,7 @@ crossings: all deps
 		mkdir -p build/crossings/scale_$$scale; \
 		for cell in gielift_comp gielift_clkgen; do \
 			awk -v s=$$scale '/res_xhigh_po/ { for (i = 1; i <= NF; i++) if ($$i ~ /^L=/) $$i = sprintf("L=%g", substr($$i, 3) * s) } { print }' \
-				build/schematic/$$cell.spice > build/crossings/scale_$$scale/$$cell.spice; done; \
+				spice/$$cell.spice > build/crossings/scale_$$scale/$$cell.spice; done; \
 		echo "crossing $$corner, resistors x$$scale"; \
 		signoff sim crossings/gielift.toml regulation startup --corner $$corner -D scale=$$scale \
 			--samples 0 -j 4 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \

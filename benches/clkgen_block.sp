@@ -2,7 +2,7 @@ Gielift clock generator block: phases, PH1B nesting, supply charge and parking
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../build/schematic/gielift_clkgen.spice
+.include ../spice/gielift_clkgen.spice
 .option num_threads=1
 .csparam supply={vdd}
 

@@ -3,7 +3,7 @@ gielift_comp block bench: thresholds, hysteresis, delay, supply current and enab
 .param ramp=1 step=0 vup=0.005 vlo=-0.005 toff=1
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../build/schematic/gielift_comp.spice
+.include ../spice/gielift_comp.spice
 .option num_threads=1
 
 VDD vdd 0 {vdd}

@@ -2,7 +2,7 @@ gielift_divider block bench: ratio, ramp and step response with 10 pF on the tap
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../build/schematic/gielift_divider.spice
+.include ../spice/gielift_divider.spice
 .option num_threads=1
 
 * step of one kick and the start-up ramp of 74 mV/us

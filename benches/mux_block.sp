@@ -2,8 +2,8 @@ gielift_mux block bench: ATEST accuracy, tap leakage and the test-mode changeove
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../build/schematic/gielift_divider.spice
-.include ../build/schematic/gielift_mux.spice
+.include ../spice/gielift_divider.spice
+.include ../spice/gielift_mux.spice
 .option num_threads=1
 
 VDD vdd 0 {vdd}

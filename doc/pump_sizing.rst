@@ -4,8 +4,8 @@ Pump core sizing
 The core is five charge-transfer-switch stages and a diode-connected output PMOS. Node 0 is VDD and
 nodes 1 to 5 are the top plates of the flying capacitors, odd ones on PH1 and even ones on PH2.
 Switch k is a pfet_g5v0d10v5 from node k-1 to node k, and an auxiliary inverter drives its gate.
-Every device is a 5 V device. The figures below are from the schematic (``xschem/gielift_pump.sch``,
-typed out by ``xschem/gen_gielift_pump.py``) in design runs of the core alone, with the phases
+Every device is a 5 V device. The figures below are from the schematic (then an xschem sheet, now the hand-written
+``spice/gielift_pump.spice`` with the same devices and nets) in design runs of the core alone, with the phases
 driven by the bench through 50 ohm. Those runs used decks like ``benches/pump_core.sp`` at each
 corner; the decks were not kept, and CI does not repeat them.
 

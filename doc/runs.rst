@@ -318,7 +318,7 @@ end of transfer at ss_cold. The model bench on such a copy (``signoff sim signof
      - 75.5 / 67.5 at tt, 97.6 / 81.5 at ss_hot, 47.6 / 46.5 at ff_hot; not settled at ss_cold
 
 The second row (``tests/cases/faults/stage2_rail_on_vdd.patch``) is the same slip made the other
-way, stage 2 given node k-2 (node 0, VDD) as its rail like stages 3 to 5, in the generator and in the layout (the pull-down's source dropped to the
+way, stage 2 given node k-2 (node 0, VDD) as its rail like stages 3 to 5, in the schematic and in the layout (the pull-down's source dropped to the
 VDD bar, extended to reach it). LVS of that copy matched its own schematic. It is the failing case
 of the plan's review, finding 1, and it is not a planted fault of CI. Both copies miss
 model_switch_loss at every corner. The model's start-up then departs from the transistors by up to
@@ -332,3 +332,68 @@ Besides the planted counter fault (8 failures), eight changes to copies of
 off by one, a one-flip-flop synchroniser, no clear when EN falls, an asynchronous reset release,
 PASS without DONE, and later trips not ignored. Each gave 5 to 65 failures. A copy with the reset
 taken off COUNT gave 13 unknowns in the reset test.
+
+Hand-written subcircuits against the xschem netlists
+----------------------------------------------------
+
+The five leaf blocks are now hand-written SPICE subcircuits in ``spice/``. Before the xschem
+sheets and their generator scripts were removed, each new file was compared with the xschem
+netlist of the same block (``build/schematic/gielift_X.spice``, as ``make`` wrote it from the
+sheets) with netgen and the kit's setup::
+
+   netgen -batch lvs "build/schematic/gielift_X.spice gielift_X" "spice/gielift_X.spice gielift_X" \
+       $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl build/subckt/gielift_X.out
+
+Every block ended in "Circuits match uniquely" with no property errors. netgen reports its
+counts after merging parallel devices and series resistors, so the divider's 22 units count as
+three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices, both sides (after merging)
+     - Nets, both sides
+     - Result
+   * - ``gielift_clkgen``
+     - 117
+     - 60
+     - Circuits match uniquely, no property errors
+   * - ``gielift_pump``
+     - 40
+     - 22
+     - Circuits match uniquely, no property errors
+   * - ``gielift_divider``
+     - 5
+     - 3
+     - Circuits match uniquely, no property errors
+   * - ``gielift_comp``
+     - 22
+     - 15
+     - Circuits match uniquely, no property errors
+   * - ``gielift_mux``
+     - 49
+     - 28
+     - Circuits match uniquely, no property errors
+
+The kit's netgen setup drops nf, the junction areas and perimeters, nrd, nrs and sa/sb/sd from
+the comparison of MOS devices, and MF from MIMs. A script that evaluates the symbols'
+expressions of the xschem netlist and compares device by device (name, nodes in order, model and
+every parameter to a relative 1e-5) found all 117, 40, 24, 25 and 49 devices identical, ports in
+the same order. It also found identical the netlists that the old generator-script versions of
+the planted faults (divider tap one unit low, stage 2's pull-down rail on VSS or VDD) gave and
+the new file-level patches give.
+
+One ngspice comparison was run: the comparator's block bench (``benches/comp_block.sp``, tt) on
+the xschem netlist and on ``spice/gielift_comp.spice``. Thresholds (+-6.136 mV), hysteresis
+(12.271 mV), the four delays (169.55, 164.72, 131.66, 129.52 ns), supply currents and the
+disable time agreed in every printed digit. The offset at enable agreed to 1e-6 of its value and
+the disabled current (28 pA) to 2e-5, because the junction figures are rounded to six digits.
+
+After the switch, ``signoff sim signoff/gielift.toml regulation --corner tt --samples 0 --at
+iload=1e-6 --out build/subckt/reg_tt`` (extracted pump core, the other blocks from ``spice/``)
+gave a mean VHV of 5.0328 V, 150.2 mV peak-to-peak, 1.02 mV switch drop, 10.84 uA supply
+current, 25.8% efficiency, 3.62 V largest gate voltage and no malformed phase. With the clock
+of 30 ns edges and 45% duty it gave 5.0266 V and 148.2 mV. ``signoff extract
+signoff/gielift_pump.toml gielift_pump`` matched the drawn core against
+``spice/gielift_pump.spice``.

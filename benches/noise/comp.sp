@@ -2,7 +2,7 @@ Gielift noise: comparator input noise 1 mV below its upper threshold, referred t
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../../build/schematic/gielift_comp.spice
+.include ../../spice/gielift_comp.spice
 * KLU breaks .noise
 .option sparse
 

@@ -2,8 +2,8 @@ Gielift noise: VHV parked at 5.0 V between bursts, output diode carrying node 5'
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../../build/schematic/gielift_pump.spice
-.include ../../build/schematic/gielift_divider.spice
+.include ../../spice/gielift_pump.spice
+.include ../../spice/gielift_divider.spice
 * KLU breaks .noise
 .option sparse
 

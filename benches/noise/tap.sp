@@ -2,7 +2,7 @@ Gielift noise: divider noise at the tap with VHV held at 5.0 V
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../../build/schematic/gielift_divider.spice
+.include ../../spice/gielift_divider.spice
 * KLU breaks .noise
 .option sparse
 

@@ -28,7 +28,7 @@ Every figure below is from the sign-off run `signoff run signoff/gielift.toml` o
 this revision, at the four corners of `signoff/gielift.limits.toml` (tt; ss at 1.62 V and -40 C
 with low passives; ss at 1.62 V and 85 C with high passives; ff at 1.98 V and 85 C with high
 passives). The pump core is its extracted layout (Magic, capacitance only) and the other blocks are
-xschem schematics with junction areas and estimated wire loads, all in ngspice.
+SPICE schematics with junction areas and estimated wire loads, all in ngspice.
 `build/signoff/gielift/spec/table.md` holds the same run's full table. The model rows come from the
 model bench, which fits the real-number model from block runs at the corner and runs a transistor
 start-up beside it. The datasheet, with every figure's run and source, is
@@ -94,27 +94,29 @@ over the comparator's upper threshold.
 
 | Cell | Ports | Schematic |
 |---|---|---|
-| `gielift_clkgen` | VDD VSS CLK EN RUN PH1 PH2 PH1B | input inverters, EN and RUN flip-flops of ratioed latches on CLK's falling edge, NOR non-overlap with a res_high_po dead time, PH1B, tapered drivers |
-| `gielift_pump` | VDD VSS PH1 PH2 PH1B VHV | five stages of 10 pF cap_mim_m3_1, switch, auxiliary inverter, well selectors, discharge and gate-clamp diodes; output diode. Drawn by `layout/gielift_pump.tcl` (493.7 x 98.4 um) |
-| `gielift_divider` | VHV TAP VSS | 20 x 1 MOhm res_xhigh_po units with dummies, 2.6 pF speed-up capacitor |
-| `gielift_comp` | VDD VSS EN INP INN TRIP | resistor-biased NMOS pair with cross-coupled load, output stage; TRIP low while EN is low |
-| `gielift_mux` | VDD VSS EN TEST_EN TRIP TAP VREF ATEST | two transmission-gate changeovers, 10 pF dummy, a latch that arms the changeover at the first trip; the unselected side held at VREF, or at VSS while EN is low |
+| `gielift_clkgen` | VDD VSS CLK EN RUN PH1 PH2 PH1B | `spice/gielift_clkgen.spice`: input inverters, EN and RUN flip-flops of ratioed latches on CLK's falling edge, NOR non-overlap with a res_high_po dead time, PH1B, tapered drivers |
+| `gielift_pump` | VDD VSS PH1 PH2 PH1B VHV | `spice/gielift_pump.spice`: five stages of 10 pF cap_mim_m3_1, switch, auxiliary inverter, well selectors, discharge and gate-clamp diodes; output diode. Drawn by `layout/gielift_pump.tcl` (493.7 x 98.4 um) |
+| `gielift_divider` | VHV TAP VSS | `spice/gielift_divider.spice`: 20 x 1 MOhm res_xhigh_po units with dummies, 2.6 pF speed-up capacitor |
+| `gielift_comp` | VDD VSS EN INP INN TRIP | `spice/gielift_comp.spice`: resistor-biased NMOS pair with cross-coupled load, output stage; TRIP low while EN is low |
+| `gielift_mux` | VDD VSS EN TEST_EN TRIP TAP VREF ATEST | `spice/gielift_mux.spice`: two transmission-gate changeovers, 10 pF dummy, a latch that arms the changeover at the first trip; the unselected side held at VREF, or at VSS while EN is low |
 | `gielift` (top, `spice/gielift.spice`) | VDD VSS CLK EN VREF TEST_EN VHV ATEST TRIP | the leaves, the RUN inverter and 100 pF of cap_mim_m3_1 on VHV |
 | `gielift_seq` (`rtl/gielift_seq.sv`) | clk rst_n en trip win_lo[7:0] win_hi[7:0] count[7:0] done pass | SystemVerilog: reset synchroniser, two-flip-flop synchronisers on EN and TRIP, saturating 8-bit count, DONE at the first trip, window compare |
 | `gielift_model` (`model/gielift_model.sv`) | CLK EN TEST_EN, real VDD VREF ILOAD, real VHV ATEST, TRIP | real-number model of the pump, divider, comparator, clock gating and mux, fitted per corner |
 
-The schematics in `xschem/` are typed out by the `gen_*.py` script beside each one, which carries
-the reason for every size. The pump core's layout is drawn by the Magic script
-`layout/gielift_pump.tcl` from the kit's device generators, and `doc/pump_sizing.rst` describes its
-floorplan and extraction; `doc/pump_sizing.rst` works the stage sizing from the pumping-gain
-equation. `doc/design_review.rst` is the review of the plan and what covers each finding, and
-`doc/failures.rst` the design failures met on the way. `doc/runs.rst` records the runs made once
-outside CI (precharge agreement, crossings, dead time, step-limit comparison, comparator offset).
+The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the reason for each size
+beside its device, and `xschem/gielift.sym` places the whole IP in an xschem schematic (with the
+repository's root on `XSCHEM_LIBRARY_PATH`, or xschem started there). The pump core's layout is
+drawn by the Magic script `layout/gielift_pump.tcl` from the kit's device generators, and
+`doc/pump_sizing.rst` describes its floorplan and extraction; `doc/pump_sizing.rst` works the stage
+sizing from the pumping-gain equation. `doc/design_review.rst` is the review of the plan and what
+covers each finding, and `doc/failures.rst` the design failures met on the way. `doc/runs.rst`
+records the runs made once outside CI (precharge agreement, crossings, dead time, step-limit
+comparison, comparator offset).
 
 ## Use
 
 ```
-make          # netlist every schematic into build/schematic
+make          # the pump core's layout into build/layout
 make sim      # typical regulation bench, and its plot in doc/regulation_tt.png
 make test     # measurement tests, then signoff run on each configuration in signoff/
 make blocks   # the block benches at tt, outside sign-off
