@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BLOCKS := clkgen_block divider_block comp_block mux_block
+BLOCKS := clkgen_block divider_block comp_block comp_enable mux_block
 
 .PHONY: all sim test deps blocks crossings noise model-sweeps clean
 

@@ -42,7 +42,7 @@ ctrip trip 0 10f
 
 .control
 set num_threads=1
-save vdd vhv en trip atest xdut.ph1 xdut.ph2 xdut.ph1b xdut.tap i(vdd)
+save vdd clk vhv en trip atest xdut.ph1 xdut.ph2 xdut.ph1b xdut.tap i(vdd)
 save xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n3 xdut.xpump.n4 xdut.xpump.n5 xdut.xpump.gate1 xdut.xpump.gate2 xdut.xpump.gate3 xdut.xpump.gate4 xdut.xpump.gate5 xdut.xpump.well1 xdut.xpump.well2 xdut.xpump.well3 xdut.xpump.well4 xdut.xpump.well5 xdut.xpump.well_out
 * At no load the bursts alternate between one and two kicks, whose cycle means differ by
 * about 36 mV at tt, so the run holds five or more limit cycles after settling.

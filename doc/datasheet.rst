@@ -23,7 +23,7 @@ first trip and compares the count with a window for production test.
                                                         +--> ATEST
 
 Every figure below names the run that made it and its source: *extraction* is the whole circuit
-with the pump core's extracted layout (Magic, capacitance only) and the other blocks as xschem
+with the pump core's extracted layout (Magic, capacitance only) and the other blocks as SPICE
 schematics with junction areas and estimated wire loads; *schematic* is a block or the circuit
 with no extracted part; *model* is the real-number SystemVerilog model fitted at the corner.
 "CI sign-off" is ``signoff run signoff/gielift.toml`` from ``make test`` at the four corners of the
@@ -83,10 +83,14 @@ The sequencer ``gielift_seq`` (``rtl/gielift_seq.sv``) sits in the chip's digita
      - power-on reset, low active, asserted asynchronously and released on the clock
    * - en
      - input
-     - the pump's EN; its rise starts a count and its fall clears the result
+     - the pump's EN; its rise starts a count and its fall clears COUNT, DONE and PASS on the third
+       CLK rise after it. EN is sampled only at CLK rises, so it must stay low for at least one CLK
+       period (1 us) to clear the result; a shorter gap that holds no CLK rise is not seen
    * - trip
      - input
-     - the pump's TRIP
+     - the pump's TRIP, sampled only at CLK rises. A trip is counted only if TRIP stays high for at
+       least one CLK period (1 us); a shorter pulse that holds no CLK rise is not seen. The
+       comparator holds TRIP high for microseconds at each trip, since the clock then parks
    * - win_lo[7:0], win_hi[7:0]
      - input
      - the pass window for the count, inclusive at both ends
@@ -96,7 +100,7 @@ The sequencer ``gielift_seq`` (``rtl/gielift_seq.sv``) sits in the chip's digita
        while counting and 0 while EN is low
    * - done
      - output
-     - high from the first trip after enable until EN falls
+     - high from the third CLK rise after the first trip after enable, until the result is cleared
    * - pass
      - output
      - high while done is high and win_lo <= count <= win_hi
@@ -495,7 +499,7 @@ Area
 
 Areas are reported, not limited. Only the pump core is drawn. For the other blocks the figure
 is the sum of their device bodies from the schematic netlists (``python3 -m gielift.area
-build/schematic/*.spice spice/gielift.spice``): MIM plates, poly resistor bodies and MOS gates,
+spice/*.spice``): MIM plates, poly resistor bodies and MOS gates,
 with no wiring or spacing. It is a lower bound, and the drawn pump core is about twice its own
 device bodies (24,806 um2).
 

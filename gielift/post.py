@@ -16,10 +16,15 @@ from .raw import read_raw
 
 PERIOD = 1e-6
 PUMP = "gielift_pump"
-PH1, PH2, EN, TRIP = "xdut.ph1", "xdut.ph2", "en", "trip"
+PH1, PH2, EN, TRIP, CLK = "xdut.ph1", "xdut.ph2", "en", "trip", "clk"
 NODES = ["vdd"] + [f"xdut.xpump.n{k}" for k in range(1, 6)]
 SETTLE = 20e-6
 TARGET = (4.8, 5.2)
+
+# Phase checks: the shortest whole phase pulse, and the longest a PH1 fall may trail the CLK fall
+# that starts it (also the gating latency after TRIP), both far from the driver's own figures
+SHORTEST_PULSE = 400e-9
+LATENCY = 100e-9
 
 
 def kicks(data, vdd):
@@ -56,6 +61,72 @@ def switch_drops(data, vdd, start, stop):
     return drops
 
 
+def edges(t, v, level):
+    """All crossings of level, in time order, each as (time, rising)."""
+    rise = w.crossings(t, v, level, rising=True)
+    fall = w.crossings(t, v, level, rising=False)
+    times = np.concatenate((rise, fall))
+    order = np.argsort(times, kind="stable")
+    return times[order], np.concatenate((np.ones(rise.size, bool), np.zeros(fall.size, bool)))[order]
+
+
+def high_intervals(t, v, level):
+    """(start, stop) of each interval in which v is above level; open ends at the record's ends."""
+    times, rising = edges(t, v, level)
+    starts = list(times[rising])
+    stops = list(times[~rising])
+    if v[0] >= level:
+        starts.insert(0, t[0])
+    if v[-1] >= level:
+        stops.append(t[-1])
+    return list(zip(starts, stops))
+
+
+def malformed_phases(data, vdd):
+    """Count of phase faults once VDD is within 10% of its level.
+
+    A fault is a PH1 or PH2 pulse (high or low) shorter than SHORTEST_PULSE, a PH1 fall more than
+    LATENCY after the last CLK fall, a PH1 edge more than a period plus LATENCY after TRIP rose
+    while TRIP is still high, and a clock still parked two periods after TRIP fell with EN high.
+    """
+    t = data["time"]
+    level = 0.5 * vdd
+    in_range = t[data["vdd"] >= 0.9 * vdd]
+    if in_range.size == 0:
+        raise w.MeasureError("VDD never reaches 90% of its level")
+    begin = in_range[0]
+    count = 0
+
+    for phase in (PH1, PH2):
+        times, _ = edges(t, data[phase], level)
+        times = times[times >= begin]
+        count += int(np.sum(np.diff(times) < SHORTEST_PULSE))
+
+    clock_falls = w.crossings(t, data[CLK], level, rising=False)
+    ph1_falls = w.crossings(t, data[PH1], level, rising=False)
+    ph1_falls = ph1_falls[ph1_falls >= begin]
+    ph1_edges, _ = edges(t, data[PH1], level)
+    last = np.searchsorted(clock_falls, ph1_falls, side="right") - 1
+    late = (last < 0) | (ph1_falls - clock_falls[np.maximum(last, 0)] > LATENCY)
+    count += int(np.sum(late))
+
+    enabled = high_intervals(t, data[EN], level)
+    for rise, fall in high_intervals(t, data[TRIP], level):
+        if fall < begin:
+            continue
+        inside = (ph1_edges > max(rise, begin) + PERIOD + LATENCY) & (ph1_edges < fall)
+        count += int(np.sum(inside))
+        # TRIP's fall at the end of the record, or with EN, starts no burst
+        deadline = fall + 2 * PERIOD
+        if fall >= t[-1] or deadline > t[-1]:
+            continue
+        if not any(start <= fall and deadline <= stop for start, stop in enabled):
+            continue
+        if not np.any((ph1_falls > fall) & (ph1_falls <= deadline)):
+            count += 1
+    return count
+
+
 def netlist_text(directory):
     parts = []
     for name in ("cells.spice", "run.sp"):
@@ -87,6 +158,7 @@ def regulation(data, directory, vdd, iload):
         "idd_ua": 1e6 * idd,
         "efficiency_pct": 100.0 * mean * iload / (vdd * idd),
         "gate_max_v": gate[1],
+        "malformed_phases": malformed_phases(data, vdd),
         "cycles": cycles,
     }
 
@@ -101,20 +173,43 @@ def final_mean(t, vhv, kick_times, start, stop):
     return mean, cycles
 
 
-def startup(data, directory, vdd, settled_from, disable_at):
-    """Start-up from enable, then the final mean over the last limit cycles before disable_at."""
+def trip_levels(data, vdd):
+    """VHV at TRIP's first rise after each EN rise, before EN falls again; fails on an enable with no trip."""
+    t, level = data["time"], 0.5 * vdd
+    enables = w.crossings(t, data[EN], level, rising=True)
+    disables = w.crossings(t, data[EN], level, rising=False)
+    trips = w.crossings(t, data[TRIP], level, rising=True)
+    if enables.size == 0:
+        raise w.MeasureError("EN never rises")
+    levels = []
+    for enable in enables:
+        later = disables[disables > enable]
+        until = later[0] if later.size else t[-1]
+        inside = trips[(trips > enable) & (trips < until)]
+        if inside.size == 0:
+            raise w.MeasureError(f"no TRIP rise after the enable at {enable:g} s")
+        levels.append(float(w.sample(t, data["vhv"], inside[0])))
+    return levels
+
+
+def farthest(levels, target=5.0):
+    return max(levels, key=lambda level: abs(level - target))
+
+
+def startup(data, directory, vdd, settled_from):
+    """Start-up from the first enable, then the final mean over the limit cycles after settled_from."""
     t, vhv = data["time"], data["vhv"]
     enable = w.first_crossing(t, data[EN], 0.5 * vdd)
-    mean, cycles = final_mean(t, vhv, kicks(data, vdd), settled_from, disable_at)
+    mean, cycles = final_mean(t, vhv, kicks(data, vdd), settled_from, t[-1])
     crossing = w.first_crossing(t, vhv, 0.98 * mean, after=enable)
-    trip = w.first_crossing(t, data[TRIP], 0.5 * vdd, after=enable)
     gate, junction = stress(directory, data)
     return {
         "startup_us": 1e6 * (crossing - enable),
         "final_mean_v": mean,
-        "trip_vhv_v": float(w.sample(t, vhv, trip)),
+        "trip_vhv_v": farthest(trip_levels(data, vdd)),
         "gate_max_v": gate[1],
         "junction_forward_v": junction[1],
+        "malformed_phases": malformed_phases(data, vdd),
         "cycles": cycles,
     }
 
@@ -128,13 +223,17 @@ def testmode(data, directory, vdd, settled_from):
     return {
         "atest_error_pct": 100.0 * (atest - tap) / tap,
         "gate_max_v": gate[1],
+        "malformed_phases": malformed_phases(data, vdd),
         "cycles": cycles,
     }
 
 
 def loadstep(data, directory, vdd):
     t = data["time"]
-    return {"vhv_pp_mv": 1e3 * w.peak_to_peak(t, data["vhv"], SETTLE, t[-1])}
+    return {
+        "vhv_pp_mv": 1e3 * w.peak_to_peak(t, data["vhv"], SETTLE, t[-1]),
+        "malformed_phases": malformed_phases(data, vdd),
+    }
 
 
 def figures(bench, directory, vdd, iload):
@@ -143,7 +242,7 @@ def figures(bench, directory, vdd, iload):
     if bench == "regulation":
         return regulation(data, directory, vdd, iload)
     if bench == "startup":
-        return startup(data, directory, vdd, settled_from=150e-6, disable_at=250e-6)
+        return startup(data, directory, vdd, settled_from=120e-6)
     if bench == "testmode":
         return testmode(data, directory, vdd, settled_from=100e-6)
     if bench == "loadstep":

@@ -63,13 +63,34 @@ def run_folder(tmp_path):
     return tmp_path
 
 
-def regulation_waves():
+def clock(t, kicks):
+    """CLK low for half a period from 8 ns before each PH1 fall."""
+    low = np.zeros_like(t, dtype=bool)
+    for kick in kicks:
+        fall = kick - 0.508e-6
+        low |= (t >= fall) & (t < fall + 0.5e-6)
+    return np.where(low, 0.0, VDD)
+
+
+def trip_between(t, intervals):
+    v = np.zeros_like(t)
+    for rise, fall in intervals:
+        v[(t >= rise) & (t < fall)] = VDD
+    return v
+
+
+BURSTS = np.arange(5e-6, 100e-6, 10e-6)
+# TRIP high from 0.2 us after each kick to 0.3 us before the next burst's PH1 fall
+TRIPS = [(kick + 0.2e-6, kick + 9.2e-6) for kick in BURSTS]
+
+
+def regulation_waves(trips=TRIPS, clock_kicks=BURSTS):
     t = np.arange(0, 100e-6 + STEP / 2, STEP)
-    bursts = np.arange(5e-6, 100e-6, 10e-6)
-    ph1, ph2, nodes = pump_waves(t, bursts)
-    vhv = sawtooth(t, np.concatenate(([-5e-6], bursts)), 5.1, 0.1, 10e-6)
+    ph1, ph2, nodes = pump_waves(t, BURSTS)
+    vhv = sawtooth(t, np.concatenate(([-5e-6], BURSTS)), 5.1, 0.1, 10e-6)
     waves = common(t, ph1, ph2, nodes)
-    waves.update({"vhv": vhv, "i(vdd)": np.full_like(t, -12e-6)})
+    waves.update({"vhv": vhv, "i(vdd)": np.full_like(t, -12e-6), "clk": clock(t, clock_kicks),
+                  "en": np.full_like(t, VDD), "trip": trip_between(t, trips)})
     return waves
 
 
@@ -83,6 +104,53 @@ def test_regulation_figures(run_folder, raw_writer):
     assert result["efficiency_pct"] == pytest.approx(100 * 5.05e-6 / (VDD * 12e-6), rel=1e-3)
     # xs1: gate at -1 V against its drain n1, which peaks at 3.55 V
     assert result["gate_max_v"] == pytest.approx(4.55, abs=1e-3)
+
+
+def test_clean_phases_have_no_faults(run_folder, raw_writer):
+    raw_writer(run_folder / "regulation.raw", regulation_waves())
+    assert post.figures("regulation", run_folder, VDD, 1e-6)["malformed_phases"] == 0
+
+
+def test_runt_phase_pulse_is_a_fault():
+    waves = regulation_waves()
+    t = waves["time"]
+    waves["xdut.ph2"] = np.where((t > 50e-6) & (t < 50.002e-6), VDD, waves["xdut.ph2"])
+    assert post.malformed_phases(waves, VDD) == 1
+
+
+def test_burst_away_from_a_clock_fall_is_a_fault():
+    assert post.malformed_phases(regulation_waves(clock_kicks=np.delete(BURSTS, 3)), VDD) == 1
+
+
+def test_clock_still_running_a_period_after_trip_is_a_fault():
+    # TRIP stays high through the next burst, whose PH1 fall and rise both count
+    trips = TRIPS[:2] + [(TRIPS[2][0], TRIPS[3][1])] + TRIPS[4:]
+    assert post.malformed_phases(regulation_waves(trips=trips), VDD) == 2
+
+
+def test_clock_parked_two_periods_after_trip_fell_is_a_fault():
+    trips = list(TRIPS)
+    trips[4] = (trips[4][0], trips[4][1] - 3e-6)
+    assert post.malformed_phases(regulation_waves(trips=trips), VDD) == 1
+
+
+def test_parking_while_disabled_is_no_fault():
+    # EN falls with TRIP at 60 us and the clock stays parked to the end
+    waves = regulation_waves(trips=TRIPS[:6])
+    t = waves["time"]
+    waves["en"] = np.where(t < 64.2e-6, VDD, 0.0)
+    waves["trip"] = np.where(t < 64.2e-6, waves["trip"], 0.0)
+    for name in ("xdut.ph1", "xdut.ph2"):
+        waves[name] = np.where(t < 64e-6, waves[name], VDD if name == "xdut.ph1" else 0.0)
+    assert post.malformed_phases(waves, VDD) == 0
+
+
+def test_phase_faults_before_the_supply_is_up_are_not_counted():
+    waves = regulation_waves()
+    t = waves["time"]
+    waves["vdd"] = np.where(t < 51e-6, 0.5 * VDD, VDD)
+    waves["xdut.ph2"] = np.where((t > 50e-6) & (t < 50.002e-6), VDD, waves["xdut.ph2"])
+    assert post.malformed_phases(waves, VDD) == 0
 
 
 def test_regulation_switch_drop_takes_the_worst_switch_in_either_order(run_folder, raw_writer):
@@ -108,7 +176,8 @@ def startup_waves(final):
     waves = common(t, ph1, ph2, nodes)
     trip = np.zeros_like(t)
     trip[(t > 106e-6) & (t < 110e-6)] = VDD
-    waves.update({"vhv": vhv, "en": np.where(t < 5e-6, 0.0, VDD), "trip": trip})
+    waves.update({"vhv": vhv, "en": np.where(t < 5e-6, 0.0, VDD), "trip": trip,
+                  "clk": clock(t, np.concatenate((running, bursts)))})
     return waves
 
 
@@ -120,6 +189,29 @@ def test_startup_time_from_enable_to_98_percent(run_folder, raw_writer):
     assert result["startup_us"] == pytest.approx(98.0, abs=0.05)
     assert result["trip_vhv_v"] == pytest.approx(5.04, abs=2e-3)
     assert result["junction_forward_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def enable_waves(first, second):
+    """Two enables, TRIP rising with VHV at first, then at second."""
+    t = np.arange(0, 40e-6, 10e-9)
+    en = np.where((t > 2e-6) & (t < 15e-6) | (t > 22e-6), VDD, 0.0)
+    trip = np.where((t > 10e-6) & (t < 15e-6) | (t > 30e-6), VDD, 0.0)
+    vhv = np.where(t < 20e-6, first, second)
+    return {"time": t, "en": en, "trip": trip, "vhv": vhv}
+
+
+def test_trip_levels_are_read_at_every_enable_and_the_farthest_is_kept():
+    assert post.trip_levels(enable_waves(5.02, 4.7), VDD) == pytest.approx([5.02, 4.7])
+    assert post.farthest(post.trip_levels(enable_waves(5.02, 4.7), VDD)) == pytest.approx(4.7)
+    assert post.farthest(post.trip_levels(enable_waves(4.7, 5.02), VDD)) == pytest.approx(4.7)
+    assert post.farthest(post.trip_levels(enable_waves(5.1, 4.95), VDD)) == pytest.approx(5.1)
+
+
+def test_an_enable_without_a_trip_fails():
+    waves = enable_waves(5.0, 5.0)
+    waves["trip"] = np.where(waves["time"] > 20e-6, 0.0, waves["trip"])
+    with pytest.raises(MeasureError, match="no TRIP rise"):
+        post.trip_levels(waves, VDD)
 
 
 def test_startup_settling_at_the_wrong_voltage_gives_no_time(run_folder, raw_writer):

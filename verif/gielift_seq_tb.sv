@@ -35,8 +35,13 @@ module gielift_seq_tb;
         .clk, .en, .test_en, .vdd, .vref, .iload, .vhv, .atest, .trip
     );
 
+    // pulses forced onto the sequencer's own TRIP and EN inputs, past the model
+    logic trip_pulse = 1'b0;
+    logic en_gap = 1'b0;
+
     gielift_seq dut (
-        .clk, .rst_n, .en, .trip, .win_lo, .win_hi, .count, .done, .pass
+        .clk, .rst_n, .en(en & ~en_gap), .trip(trip | trip_pulse), .win_lo, .win_hi, .count,
+        .done, .pass
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -268,6 +273,50 @@ module gielift_seq_tb;
         idle("second_enable", 20);
         full_test("second_enable", 1'b0, LIMIT);
         idle("second_enable", IDLE_EDGES);
+
+        // Pulses between CLK rises. A TRIP pulse that holds no rise is never seen, and one that
+        // spans a rise is; an EN gap between rises keeps the result, and a gap of a whole period
+        // clears it three rises after EN fell. The model is held off by a load it cannot carry.
+        iload = 30e-6;
+        enable(1'b0);
+        repeat (20) @(posedge clk);
+        #(0.1 * PERIOD) trip_pulse = 1'b1;
+        #(0.3 * PERIOD) trip_pulse = 1'b0;
+        repeat (DONE_EDGES + 1) @(posedge clk);
+        #1;
+        check("short_trip.missed", done === 1'b0 && count > 8'd20,
+              $sformatf("count %0d done %b after a 300 ns TRIP inside CLK high", count, done));
+        #(OFFSET) trip_pulse = 1'b1;
+        #(PERIOD) trip_pulse = 1'b0;
+        repeat (DONE_EDGES) @(posedge clk);
+        #1;
+        check("period_trip.counted", done === 1'b1,
+              $sformatf("done %b after a TRIP of one period", done));
+        expected = count;
+        @(posedge clk);
+        #(0.1 * PERIOD) en_gap = 1'b1;
+        #(0.3 * PERIOD) en_gap = 1'b0;
+        repeat (DONE_EDGES) @(posedge clk);
+        #1;
+        check("short_en_gap.kept", done === 1'b1 && count === expected[7:0],
+              $sformatf("count %0d done %b after a 300 ns EN gap, expected %0d and 1",
+                        count, done, expected));
+        @(posedge clk);
+        #(OFFSET) en_gap = 1'b1;
+        fork
+            #(PERIOD) en_gap = 1'b0;
+        join_none
+        repeat (DONE_EDGES - 1) @(posedge clk);
+        #1;
+        check("period_en_gap.held", done === 1'b1 && count === expected[7:0],
+              $sformatf("count %0d done %b two rises after EN fell", count, done));
+        @(posedge clk);
+        #1;
+        check("period_en_gap.cleared", done === 1'b0 && count === 8'd0 && pass === 1'b0,
+              $sformatf("count %0d done %b pass %b three rises after EN fell", count, done, pass));
+        switch_off("pulses");
+        iload = 1e-6;
+        idle("pulses", IDLE_EDGES);
 
         // rst_n in the middle of a count
         enable(1'b0);
