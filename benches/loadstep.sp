@@ -1,6 +1,8 @@
 Gielift load step: photocurrent 0 to 1 uA at 60 us and back at 130 us
 .include $ROOT/spice/gielift.spice
 .param precharge=4.95
+.param step_limit=20n
+.csparam step_max={step_limit}
 
 xdut vdd 0 clk en vref test_en vhv atest trip gielift
 
@@ -32,7 +34,7 @@ ctrip trip 0 10f
 set num_threads=1
 save vdd clk vhv en trip xdut.ph1 xdut.ph2 xdut.ph1b
 save xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n3 xdut.xpump.n4 xdut.xpump.n5 xdut.xpump.gate1 xdut.xpump.gate2 xdut.xpump.gate3 xdut.xpump.gate4 xdut.xpump.gate5 xdut.xpump.well1 xdut.xpump.well2 xdut.xpump.well3 xdut.xpump.well4 xdut.xpump.well5 xdut.xpump.well_out
-tran 5n 200u 0 20n
+tran 5n 200u 0 $&step_max
 write loadstep.raw
 .endc
 .end

@@ -1,6 +1,8 @@
 Gielift test mode: regulating, ATEST load at 0 V, TEST_EN rises at 30 us
 .include $ROOT/spice/gielift.spice
 .param precharge=4.95
+.param step_limit=20n
+.csparam step={step_limit}
 
 xdut vdd 0 clk en vref test_en vhv atest trip gielift
 
@@ -30,7 +32,7 @@ ctrip trip 0 10f
 set num_threads=1
 save vdd clk vhv en trip atest xdut.ph1 xdut.ph2 xdut.ph1b xdut.tap
 save xdut.xpump.n1 xdut.xpump.n2 xdut.xpump.n3 xdut.xpump.n4 xdut.xpump.n5 xdut.xpump.gate1 xdut.xpump.gate2 xdut.xpump.gate3 xdut.xpump.gate4 xdut.xpump.gate5 xdut.xpump.well1 xdut.xpump.well2 xdut.xpump.well3 xdut.xpump.well4 xdut.xpump.well5 xdut.xpump.well_out
-tran 5n 200u 0 20n
+tran 5n 200u 0 $&step
 write testmode.raw
 .endc
 .end

@@ -107,6 +107,16 @@ Divider units sized from the wrong model file
    Units sized from the kit's separate res_xhigh_po model came out at 1.087 MOhm in the library
    that is simulated. They were resized in simulation to 317.4 um (1.00 MOhm).
 
+False TRIP at re-enable
+   TRIP is EN and not out, and nothing drove the comparator's output stage while EN was low, so
+   ``out`` kept the low level of the last trip through a disable. At the next enable the output
+   gate passed it at once, before the bias had settled: at tt with VHV discharged to 1.97 V (tap
+   0.39 V) TRIP rose within 1 ns of EN and stayed high for 225 ns, long enough for a CLK rise to
+   give the sequencer a count of 0 and to arm the mux's changeover. A 0.42/0.5 PMOS now holds
+   ``out`` high while EN is low. The block bench ``benches/comp_enable.sp`` (a trip, a disable with
+   INP moved to 0.39 V, a re-enable) reads 1897 mV on TRIP after the re-enable before the change
+   and 0.13 mV after it at tt, and the first decision delay moved from 262 to 265 ns.
+
 Integration
 -----------
 
@@ -137,6 +147,18 @@ First trip with TEST_EN and EN together, 0.5 mV over at ss_cold
    the speed-up capacitor. The first trip in test mode is then the same as in normal mode (5.036 V
    at ss_cold, schematic pump, ``signoff sim signoff/gielift.toml startup --corner ss_cold --at
    test_with_en=1``), and the sequencer's count no longer depends on the tester's load.
+
+An operating point at 0 V ran away in res_xhigh_po
+   The start-up bench started from an operating point with every source at 0 V. With 2 uA of
+   photocurrent at ss_cold that operating point printed ``5.61255e+174, 2 out of range for ^``
+   from a res_xhigh_po and was found only by gmin stepping, and signoff voids
+   such a run. The kit's res_xhigh_po body is a behavioural resistor that can run away from a
+   poor first guess. The start-up bench now skips the operating point (``uic``): every source
+   is 0 V at time zero, so the state it starts from is the real power-up state, with nothing
+   left for Newton to guess. A rerun of the old operating point at ss_cold and 2 uA needed gmin
+   stepping again (a singular matrix at a divider unit), and the ``uic`` start-up ran at tt and
+   ss_cold with 2 uA (start-up 57.5 and 81.7 us, no malformed phase). The other whole-circuit
+   benches start from a precharged ladder with ``.ic`` on its nodes.
 
 Layout
 ------
