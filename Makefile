@@ -47,7 +47,7 @@ blocks: all
 
 # Corner crossings outside CI, each with the comparator's and clock driver's res_xhigh_po
 # scaled as the silicon's temperature coefficient would move it (corner:scale)
-CROSSINGS := ff_cold_low:1.00 ss_cold_high:1.36 ff_hot_1v62:1.00 ff_hot_low:0.74
+CROSSINGS := ff_cold_low:1.00 ss_cold_high:1.36 ff_hot_1v62:1.00 ff_hot_low:0.74 ss_cold_1v98:1.00
 
 crossings: all deps
 	@for entry in $(CROSSINGS); do corner=$${entry%%:*}; scale=$${entry##*:}; \
@@ -56,9 +56,9 @@ crossings: all deps
 			awk -v s=$$scale '/res_xhigh_po/ { for (i = 1; i <= NF; i++) if ($$i ~ /^L=/) $$i = sprintf("L=%g", substr($$i, 3) * s) } { print }' \
 				spice/$$cell.spice > build/crossings/scale_$$scale/$$cell.spice; done; \
 		echo "crossing $$corner, resistors x$$scale"; \
-		signoff sim crossings/gielift.toml regulation startup --corner $$corner -D scale=$$scale \
+		signoff sim crossings/gielift.toml regulation startup reenable --corner $$corner -D scale=$$scale \
 			--samples 0 -j 4 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
-		grep -E '^(row|regulation|startup)' build/crossings/$$corner.log; done
+		grep -E '^(row|regulation|startup|reenable)' build/crossings/$$corner.log; done
 
 # Model sweeps outside CI: the model bench at tt fits the model, then the fit runs VHV and
 # efficiency against load (0 to 10 uA) and start-up against supply; plots into doc/

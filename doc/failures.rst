@@ -91,6 +91,22 @@ Gate stress on re-enable
    4.98 V from gate to drain at tt with VHV at 0.8 V. A diode-connected PMOS from each gate of
    stages 3 to 5 to its node now holds the gate within a threshold of the node while parked.
 
+Gate stress on re-enable, read with too long a step
+   The start-up bench read 4.25 V at ff_hot on re-enable with its 20 ns step, and 4.40 V when
+   restarted from the same state with gear and 0.1 ns steps. With slow devices at 1.98 V and
+   -40 C and low passives, within the specification's ranges, a re-enable from about 2 V put
+   4.82 V between nodes 4 and 5. The clock parks with PH1 high, so node 4 rests at node 3's
+   level. As VHV falls, node 5 follows a diode drop above it, and once node 5 is a threshold
+   below node 4 the diode-connected MD5 carries node 4 down with it, a whole PMOS threshold above
+   node 5 (1.17 V at that crossing). The first PH1 fall and PH2 rise after enable then add nearly
+   twice the supply across the pair before switch 5, whose pull-down is slow on purpose, can
+   close the gap. MD5 now takes its gate from VHV and MD3 from node 4, so while parked node 4
+   follows node 5 to within the difference between two thresholds, 0.22 to 0.30 V, and node 2
+   follows node 3 the same way. The largest gate voltage on re-enable from 2 V is now 4.14 V at
+   that crossing and at most 4.02 V at the four corners, with steps of 0.2 ns or less after each
+   enable and the same within 3 mV at half that step. The re-enable has its own bench,
+   ``benches/reenable.sp``.
+
 Divider, comparator and mux
 ---------------------------
 

@@ -69,9 +69,11 @@ Device sizes
      - 6/0.5
      - With 2 um selectors the n-well lagged its rising node by 0.44 V at each edge. At 6 um
        the lag is 0.25 V on wells 2 to 5.
-   * - discharge diode MDk
+   * - discharge device MDk
      - 0.42/1
-     - Lets nodes 2 to 5 follow VHV down while the clock is parked.
+     - Lets nodes 2 to 5 follow VHV down while the clock is parked. MD2 and MD4 are
+       diode-connected. MD3 takes its gate from node 4 and MD5 from VHV, so node 2 follows node 3
+       and node 4 follows node 5 to within a threshold difference (see Re-enable below).
    * - gate clamp MKk, stages 3 to 5
      - 0.42/1
      - Diode-connected from the gate to node k, so a parked gate follows its node down and is not
@@ -150,7 +152,35 @@ bring node 4 to about a threshold above node 5, but the first PH1 fall and PH2 r
 stages 3 to 5 to its own node now holds the gate within a threshold of the node while the clock is
 parked. The start-up bench disables, discharges VHV to about 0 V and re-enables, and its largest
 gate voltage over the whole run is 4.21 V at tt and 4.24 V at ff_hot (schematic, ``signoff sim
-signoff/gielift.toml startup --corner tt,ff_hot``).
+signoff/gielift.toml startup --corner tt,ff_hot``). That run was made before the discharge devices below were changed.
+
+While the clock is parked, PH1 is high, so nodes 1 and 2 rest at one level and nodes 3 and 4 at
+another, and node 5 sits a diode drop above VHV. As VHV falls through the load, node 5 follows
+it, and node 4 must follow node 5 through MD5. The first PH1 fall and PH2 rise after enable move
+node 4 up and node 5 down by nearly a supply each before switch 5 closes the gap, so whatever
+node 4 is left above node 5 while parked reaches the gates of MA5, MP5 and MB5 with twice the
+supply on top. With MD5 diode-connected that was a whole PMOS threshold, 1.17 V with slow devices
+at -40 C, and 4.82 V in all at 1.98 V. MD5 now takes its gate from VHV. Node 4 then follows VHV
+a threshold of MD5 above it, while node 5 sits a threshold of the output diode above it, and
+only the difference remains, 0.22 V at ff_hot to 0.30 V at ss and -40 C. MD3 takes its gate from
+node 4 for the same reason, so node 2 cannot rest above node 3 when VHV has fallen further. The
+largest gate voltage on re-enable from 2 V is 4.14 V (ss, 1.98 V, -40 C, low passives) and 4.02 V
+at ff_hot (``benches/reenable.sp``, extraction, ``doc/runs.rst``).
+
+Both devices stay 0.42/1. A parked node follows VHV at about 10 mV/us, so each needs only about
+0.1 uA per capacitor that it carries. Both can conduct backwards for a moment: MD5 from node 5 to
+node 4 while node 5 is more than a threshold above VHV, which is when the output diode conducts, and
+MD3 from node 3 to node 2 at each PH1 rise until switch 4 has brought node 4 up to node 3. MD5 has
+the same gate drive as the output diode at 1/48 of its W/L, so by their sizes it returns about 2% of
+the output current to node 4, where the pump lifts it again. A gate two nodes up would avoid the
+second effect, but MD3 with its gate on node 5 would see node 5's high level against node 2's low
+level, 5.13 V at tt in regulation (node voltages of the re-enable bench's first regulation at tt).
+With the change every regulation and start-up row stays met: at tt with 1 uA the supply current is
+10.91 uA and the efficiency 25.6%, and the slowest start-up is 77.5 us at ss_cold (``signoff sim
+signoff/gielift.toml regulation --corner tt,ff_hot --at iload=1e-6`` and ``startup --corner
+ss_cold``, extraction). Runs at all four corners of the regulation bench at 0 and 1 uA and of the
+start-up bench, made with the previous revision of the clock driver, gave start-up times of 45.5 to
+77.6 us, ripple up to 183 mV and switch drops up to 1.3 mV.
 
 Layout
 ------
@@ -175,11 +205,24 @@ of any well, and the device junctions come from the device models. The p-well to
 junction is therefore a capacitor in the simulated netlist, as the estimate was before, and its bias
 is read from the node voltages.
 
-Magic also counts metal4 over metal3 across the whole of each MIM, about 449 fF from each node to
-its own clock. That lies in parallel with the 10 pF flying capacitor, so the extracted core has
-about 4.5% more flying capacitance than the silicon will. The pumping margin is large enough that
-this does not move a row. In the schematic results below the core delivers 5.8 uA into 5 V at
-ss_cold, against the 1.25 uA that the load and divider need.
+Magic's extraction of the core gave each node about 449 fF to its own clock besides the flying
+capacitor, 2244 fF over the five nodes (``signoff extract signoff/gielift_pump.toml
+gielift_pump``, summing the capacitors between each node and PH1 or PH2). The kit's generator
+covers each capacitor's capm plate with a via3 array and metal4 at full contact coverage, and
+Magic's rules for the kit keep the MIM layers on planes of their own, so metal4 over the metal3
+bottom plate is counted at 84 aF/um2 with its fringe, also where the capm plate lies between
+them. Of the 449 fF, about 410 fF is metal4 over the 4,810 um2 of capm under it. In silicon the
+capm plate, which is the top plate and the same net as the metal4, lies between the two and
+shields them, and the kit's cap_mim_m3_1 model already holds the plate's capacitance to metal3
+with its fringe (2 fF/um2 over the drawn size grown by 0.15 um), so that part was counted twice.
+The generator's contact coverage is now 2%: each unit is contacted along a 0.57 um strip down its
+middle, and the node bar's straps still land on it. The core now extracts 37.9 fF from each node
+to its clock (189.5 fF in all). About 30 fF of that is still metal4 over capm, on the contact
+strips, which cannot go, and the rest is metal4 over metal3 outside the capm plates, which is
+real. The extracted flying capacitance is thus within 0.4% of the model's instead of 4.5% above
+it, and every whole-circuit row runs on a pump about 4% weaker than before, as the silicon will
+be. DRC (KLayout and Magic) is clean and LVS matches (``signoff run
+signoff/gielift_pump.toml``).
 
 Forward bias of the pull-down drains
 ------------------------------------

@@ -397,3 +397,96 @@ current, 25.8% efficiency, 3.62 V largest gate voltage and no malformed phase. W
 of 30 ns edges and 45% duty it gave 5.0266 V and 148.2 mV. ``signoff extract
 signoff/gielift_pump.toml gielift_pump`` matched the drawn core against
 ``spice/gielift_pump.spice``.
+
+Re-enable after a discharge
+---------------------------
+
+``benches/reenable.sp`` starts from the precharged ladder of the regulation bench, regulates for
+ten clock periods, takes EN low, lets VHV fall through the photodiode's 1 uA and the divider to
+``reenable_vhv`` (2 V, and 4 V as a second case) and enables again, 0.2 us after a CLK fall. The
+run stops two periods after TRIP's first rise following the re-enable. The time to the re-enable
+is found in the deck: a first pass holds CLK and EN low, starts VHV above 5.05 V and times the
+parked circuit's fall from 5.05 V to the level, because the flying capacitors that follow VHV
+down make that time depend on the corner and on the core. The table gives the VHV reached.
+
+ngspice has one step limit for a whole run, so the bench places breakpoints. Every 0.4 ns from
+0.1 us before the first clock edge after each enable, for 1.2 us, they hold the steps at or
+below 0.2 ns (ngspice restarts at a tenth of the gap after each breakpoint), and the gate stress
+peaks at the first PH1 fall and PH2 rise there. Every 5 ns while the clock runs, they hold the
+steps at 2 ns or less. While parked the 20 ns limit holds. In a first version with 20 ns steps
+in regulation, the RUN latch of the clock driver flipped inside one step as TRIP fell at ss_cold
+and the bench counted four malformed phases; with the 5 ns breakpoints there are none. The method
+is gear.
+
+Largest gate voltage to source, drain or bulk over each run (``gate_max_v``), before and after the
+change to the discharge devices and to the capacitors' top-plate contacts described in the pump
+sizing note. The worst devices are MA5 (gate on node 5, source on node 4), MP5 and MB5 (gate on
+node 4 against node 5). Runs with VHV discharged to about 4 V are worst in the first enable, on
+stage 1 and 2 devices at twice the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, to 2 V (V)
+     - After, to 2 V (V)
+     - Before / after, to 4 V (V)
+     - VHV at the re-enable, after (V)
+     - Node 4 above node 5 when parked, before / after (V)
+   * - tt
+     - 4.318
+     - 3.754
+     - 3.546 / 3.544
+     - 2.009, 3.997
+     - 1.015 / 0.260
+   * - ss_cold
+     - 4.180
+     - 3.449
+     - 3.197 / 3.195
+     - 1.993, 3.952
+     - 1.149 / 0.301
+   * - ss_hot
+     - 3.981
+     - 3.405
+     - 3.198 / 3.197
+     - 2.037, 4.010
+     - 0.972 / 0.249
+   * - ff_hot
+     - 4.376
+     - 4.015
+     - 3.892 / 3.890
+     - 1.988, 4.000
+     - 0.863 / 0.224
+   * - ss, 1.98 V, -40 C, low passives
+     - 4.817
+     - 4.137
+     - 3.893 / 3.889
+     - 2.018, 4.030
+     - 1.174 / 0.301
+
+With the same runs at breakpoints every 0.2 ns (steps at or below 0.1 ns), the 2 V case read
+3.753, 3.449, 3.405, 4.012 and 4.137 V after the change (tt, ss_cold, ss_hot, ff_hot and the
+crossing), within 2 mV of the table, and 4.318, 4.178, 3.981, 4.375 and 4.816 V before it,
+within 3 mV. VHV at TRIP's first rise after each enable was 5.034 to 5.109 V after the change,
+and no run counted a malformed phase. With TEST_EN rising together with each EN rise
+(``--at test_with_en=1``) the 2 V case read 4.015 V at ff_hot and 4.137 V at the crossing, with
+first trips at 5.109 and 5.056 V. A run to 2 V
+takes 199 to 235 s of CPU (ngspice's own count), one to 4 V 97 to 115 s, and one at 0.2 ns about
+4 to 5 minutes.
+
+As a check beyond the bench's two levels, VHV was also discharged to 0.5 V at ff_hot and at the
+crossing (``--at reenable_vhv=0.5``). The largest gate voltage was 4.427 and 4.824 V before the
+change and 4.111 and 4.161 V after it, again on MA5, MP5 and MB5. At that depth node 2 also
+follows node 3 down; before the change it rested 0.32 V above node 3 at ff_hot, and after it
+0.09 V.
+
+The clock driver's netlist changed while these runs were made: the runs at 0.4 ns used an
+earlier revision of it, and the runs at 0.2 ns and to 0.5 V the current one. The two agree within
+2 mV at 2 V.
+
+The runs after the change are ``signoff sim signoff/gielift.toml reenable --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0 --at reenable_vhv=2,4`` and ``signoff sim
+crossings/gielift.toml reenable --corner ss_cold_1v98 --samples 0 --at reenable_vhv=2,4``, and
+the same with ``--at window_step=0.2n``. The runs before it used a copy of the previous core
+(MD3 and MD5 diode-connected, capacitor top plates contacted over their whole area) and its GDS.
+The crossing is also in ``crossings/gielift.toml``, and ``make crossings`` runs the bench there.

@@ -236,6 +236,22 @@ def loadstep(data, directory, vdd):
     }
 
 
+def reenable(data, directory, vdd):
+    """Stress over a first enable, a disable and a re-enable, and VHV at each enable's first trip."""
+    t = data["time"]
+    enables = w.crossings(t, data[EN], 0.5 * vdd, rising=True)
+    if enables.size < 2:
+        raise w.MeasureError(f"EN rises {enables.size} times, where the bench enables twice")
+    gate, junction = stress(directory, data)
+    return {
+        "gate_max_v": gate[1],
+        "trip_vhv_v": farthest(trip_levels(data, vdd)),
+        "vhv_at_enable_v": float(w.sample(t, data["vhv"], enables[-1])),
+        "junction_forward_v": junction[1],
+        "malformed_phases": malformed_phases(data, vdd),
+    }
+
+
 def figures(bench, directory, vdd, iload):
     directory = Path(directory)
     data = read_raw(directory / f"{bench}.raw")
@@ -247,6 +263,8 @@ def figures(bench, directory, vdd, iload):
         return testmode(data, directory, vdd, settled_from=100e-6)
     if bench == "loadstep":
         return loadstep(data, directory, vdd)
+    if bench == "reenable":
+        return reenable(data, directory, vdd)
     raise ValueError(f"unknown bench {bench}")
 
 

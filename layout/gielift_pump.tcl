@@ -274,6 +274,10 @@ for {set k 1} {$k <= 5} {incr k} {
     dict set params l 28.7
     dict set params nx 3
     dict set params ny 2
+    # Contact the top plate along a narrow strip down each unit. Magic counts metal4 over the
+    # capm plate as coupling to the bottom plate, which the plate itself shields in silicon and
+    # the device model already holds: about 0.41 pF a capacitor at full coverage.
+    dict set params ccov 2
     box position 0um 0um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$k {*}$params
     select cell C$k
@@ -351,7 +355,7 @@ proc stage_row {k} {
         set x [expr {$right + 0.8}]
         set right [device MD$k pfet 0.42 1 1 $x $ring_y viagb 100]
         terminal MD$k 0 T0
-        gate MD$k T0
+        gate MD$k [expr {$k % 2 ? "L3" : "T0"}]
         terminal MD$k 1 T1
     }
     if {$k >= 3} {
@@ -441,6 +445,14 @@ terminal MOB 1 L2
 hwire m1 [ring_left MO] $right $ring_y 0.3
 label_net well_out metal1 [expr {[ring_left MO] + 0.5}] $ring_y
 track L2 [expr {[ring_left MO] - 0.3}] $right_edge
+
+# Gates of MD3 and MD5 on L3: node 4, taken from the riser of MB4's source, and VHV,
+# from the riser of MO's gate
+
+track L3 [expr {[ring_left MD3] - 0.3}] [expr {[contact_x MB4 1] + 0.3}]
+via2 [contact_x MB4 1] $level(L3)
+track L3 [expr {[ring_left MD5] - 0.3}] [expr {[ring_left MO] + 0.3}]
+via2 [ring_left MO] $level(L3)
 
 # Pump nodes: n_k runs under its capacitor on T0 and steps down to T1 at the
 # boundary, to feed stage k+1 and the pull-down of stage k+2

@@ -4,6 +4,10 @@
 * This is the netlist that LVS compares, so it has no estimated wire or well loads. The
 * extracted layout carries the wiring, n-well and deep n-well capacitance.
 
+* While parked, MD3 and MD5 take their gates from the next node up, so nodes 2 and 4 follow
+* nodes 3 and 5 down to within a threshold difference and not a whole threshold. The first PH1
+* fall and PH2 rise after enable add twice the supply across each of those pairs.
+
 * stage 1
 XC1 n1 PH1 sky130_fd_pr__cap_mim_m3_1 W=28.7 L=28.7 m=6 $ 3 x 2 squares of 28.7 um: 10 pF flying
 XMS1 n1 gate1 VDD well1 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 $ transfer settles, little backward charge
@@ -28,7 +32,7 @@ XMP3 gate3 n2 n3 well3 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.
 XMN3 gate3 n2 n1 n1 sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 $ long, too slow to open the switch in dead time
 XMA3 well3 n3 n2 well3 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 $ well to the higher side
 XMB3 well3 n2 n3 well3 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 $ well to the higher side
-XMD3 n3 n3 n2 well3 sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 $ ladder follows VHV down when parked
+XMD3 n3 n4 n2 well3 sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 $ gate on node 4: node 2 follows node 3 down when parked, to within the threshold difference
 XMK3 n3 n3 gate3 well3 sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 $ holds the gate within a threshold of node k when parked
 
 * stage 4
@@ -48,7 +52,7 @@ XMP5 gate5 n4 n5 well5 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.
 XMN5 gate5 n4 n3 n3 sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 $ long, too slow to open the switch in dead time
 XMA5 well5 n5 n4 well5 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 $ well to the higher side
 XMB5 well5 n4 n5 well5 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 $ well to the higher side
-XMD5 n5 n5 n4 well5 sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 $ ladder follows VHV down when parked
+XMD5 n5 VHV n4 well5 sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 $ gate on VHV: node 4 follows node 5 down when parked, to within the threshold difference
 XMK5 n5 n5 gate5 well5 sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 $ holds the gate within a threshold of node k when parked
 
 * output diode
