@@ -23,9 +23,8 @@ cph1 ph1 0 30p
 cph2 ph2 0 20p
 cph1b ph1b 0 0.3p
 
-* both flip-flops hold a one, so the clock runs from the first edge
-.ic v(xdut.run_master)={vdd} v(xdut.run_slave)={vdd}
-+ v(xdut.en_master)={vdd} v(xdut.en_slave)={vdd}
+* both latches hold a one, so the clock runs from the first edge
+.ic v(xdut.run_latch)={vdd} v(xdut.en_latch)={vdd}
 
 .control
 set num_threads=1
@@ -46,6 +45,8 @@ meas tran fall1 trig v(ph1) val=$&top fall=1 td=3u targ v(ph1) val=$&bottom fall
 meas tran rise2 trig v(ph2) val=$&bottom rise=1 td=3u targ v(ph2) val=$&top rise=1 td=3u
 meas tran fall2 trig v(ph2) val=$&top fall=1 td=3u targ v(ph2) val=$&bottom fall=1 td=3u
 meas tran qrun integ i(vdd) from=2.35u to=4.35u
+meas tran ph1_late trig v(clk) val=$&half fall=1 td=3u targ v(ph1) val=$&half fall=1 td=3u
+meas tran ph1_early trig v(clk) val=$&half rise=1 td=3u targ v(ph1) val=$&half rise=1 td=3u
 
 * RUN falls 200 ns into PH1 at 5.3 us and rises at 9.35 us
 meas tran stop_ph1_min min v(ph1) from=5.2u to=9.55u
@@ -68,6 +69,8 @@ let ph1_rise_ns = rise1*1e9
 let ph1_fall_ns = fall1*1e9
 let ph2_rise_ns = rise2*1e9
 let ph2_fall_ns = fall2*1e9
+let ph1_fall_after_clk_ns = ph1_late*1e9
+let ph1_rise_after_clk_ns = ph1_early*1e9
 let driver_charge_pc = (-qrun/2 - 50.3e-12*supply)*1e12
 let parked_ua = -qpark/2e-6*1e6
 let stop_ph1_min_v = stop_ph1_min
@@ -85,6 +88,8 @@ echo "ph1_rise_ns = $&ph1_rise_ns"
 echo "ph1_fall_ns = $&ph1_fall_ns"
 echo "ph2_rise_ns = $&ph2_rise_ns"
 echo "ph2_fall_ns = $&ph2_fall_ns"
+echo "ph1_fall_after_clk_ns = $&ph1_fall_after_clk_ns"
+echo "ph1_rise_after_clk_ns = $&ph1_rise_after_clk_ns"
 echo "driver_charge_pc = $&driver_charge_pc"
 echo "parked_ua = $&parked_ua"
 echo "stop_ph1_min_v = $&stop_ph1_min_v"

@@ -181,3 +181,78 @@ Findings of the review of the first whole circuit
      - minor
      - It is the deck of the core's configuration, with no ``.lib`` of its own.
      - Row ``core_switch_drop`` of ``signoff/gielift_pump.toml`` at every corner.
+
+Findings of the review of the signed-off circuit
+------------------------------------------------
+
+The signed-off circuit was read again, this time with its CI runs: the mismatch runs' waveforms,
+every TRIP and EN edge against the clock, and restarts from the same state at smaller steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - RUNT_CASE
+     - serious
+     - RUNT_FIX
+     - RUNT_COVER
+   * - R2
+     - Re-enable at tt with 0.5 uA and VHV discharged only to 1.97 V (tap 0.39 V). TRIP rose within
+       1 ns of EN and stayed high for 225 ns, because the comparator's output stage kept the low
+       level of the last trip while EN was low and the output gate passed it before the bias had
+       settled. A CLK rise inside the pulse gives the sequencer a count of 0 and arms the mux's
+       changeover before regulation.
+     - serious
+     - A PMOS holds the comparator's ``out`` high while EN is low, so TRIP can only rise after a
+       decision.
+     - Rows ``reenable_trip`` and ``reenable_test_entry`` at every corner (VHV at the first trip
+       after each enable, from about 2 V and about 4 V), ``startup_trip``, and the block bench
+       ``benches/comp_enable.sp``.
+   * - R3
+     - Gate stress was read at the 20 ns step, which misses the peak at the first edges after an
+       enable (4.25 V at ff_hot against 4.40 V at 0.1 ns), and the worst case lies outside the four
+       corners. Slow devices at 1.98 V and -40 C with low passives, re-enabled after VHV has fallen
+       to about 2 V, put 4.82 V between nodes 4 and 5: MD5 leaves node 4 a whole threshold above
+       node 5 while parked, and the first PH1 fall and PH2 rise add nearly twice the supply.
+     - moderate
+     - MD5 takes its gate from VHV and MD3 from node 4, so the parked difference falls to 0.22 to
+       0.30 V, and the largest gate voltage on re-enable to 4.14 V at that crossing and 4.02 V at
+       the four corners. The re-enable has a bench of its own, which places breakpoints for steps
+       of 0.2 ns after each enable.
+     - Rows ``gate_reenable`` (4.5 V), ``reenable_trip`` and ``phases_reenable`` from about 2 V and
+       4 V at every corner, the crossing ``ss_cold_1v98`` of ``make crossings``, and the runs at
+       half the step in ``doc/runs.rst``.
+   * - R4
+     - The sequencer sees TRIP and EN only at CLK rises. A 300 ns TRIP inside CLK's high phase is
+       never counted, and a 300 ns EN gap between rises does not clear the result.
+     - minor
+     - Kept, and stated in the datasheet's pin table: TRIP must stay high, and EN low, for at least
+       one CLK period. The comparator holds TRIP high for microseconds at every trip. The pin table
+       also says that COUNT clears on the third CLK rise after EN falls.
+     - Sequencer bench cases ``short_trip``, ``period_trip``, ``short_en_gap`` and
+       ``period_en_gap`` (row ``sequencer_bench``).
+   * - R5
+     - The extracted core carried about 449 fF of metal4 over metal3 beside each 10 pF MIM, 4.5%
+       more flying capacitance than the device model, so every extracted row ran on a slightly
+       strong pump.
+     - minor
+     - It was counted twice: the capm plate lies between the metal4 and the bottom plate and is the
+       same net as the metal4, and the MIM model already holds the plate's capacitance. The top
+       plates are now contacted along a strip (the generator's contact coverage at 2%), and each
+       node extracts 37.9 fF to its clock, most of it real metal4 over metal3 outside the plates.
+     - DRC and LVS of ``signoff/gielift_pump.toml``, and every whole-circuit row on the
+       re-extracted core.
+   * - R6
+     - The start-up bench's operating point at ss_cold with 2 uA of photocurrent printed
+       ``5.61255e+174, 2 out of range for ^`` from a res_xhigh_po and went on by gmin stepping,
+       and sign-off voided the run.
+     - minor
+     - The start-up bench skips the operating point (``uic``). Every source is at 0 V at time
+       zero, which is the real power-up state.
+     - Rows ``startup``, ``startup_trip`` and ``gate_startup`` at every corner.

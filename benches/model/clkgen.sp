@@ -16,9 +16,8 @@ cph1 ph1 0 30p
 cph2 ph2 0 20p
 cph1b ph1b 0 0.3p
 
-* both flip-flops hold a one, so the clock runs from the first edge
-.ic v(xdut.run_master)={vdd} v(xdut.run_slave)={vdd}
-+ v(xdut.en_master)={vdd} v(xdut.en_slave)={vdd}
+* both latches hold a one, so the clock runs from the first edge
+.ic v(xdut.run_latch)={vdd} v(xdut.en_latch)={vdd}
 
 .control
 save clk run en ph1 ph2 ph1b i(vdd)
