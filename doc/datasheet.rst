@@ -133,93 +133,107 @@ in ``doc/runs.rst``.
      - Source, run
    * - Mean VHV
      - 1 uA
-     - 5.009
-     - 5.033
-     - 5.033
+     - 5.005
+     - 5.025
+     - 5.047
      - V
      - extraction, CI sign-off (regulation)
    * - Mean VHV
      - 0 uA
-     - 5.015
-     - 5.033
-     - 5.033
+     - 5.012
+     - 5.040
+     - 5.040
      - V
      - extraction, CI sign-off (regulation)
    * - Mean VHV, mismatch
      - tt, 0 and 1 uA, 16 samples
-     - 4.998
+     - 5.000
      -
-     - 5.061
+     - 5.054
      - V
      - extraction, CI sign-off (regulation)
    * - Ripple
      - 0 to 1 uA
-     - 104.8
-     - 155.9
-     - 189.8
+     - 100.3
+     - 149.7
+     - 183.0
      - mV pp
      - extraction, CI sign-off (regulation)
    * - Load step
      - 0 to 1 uA and back, 100 ns edges
-     - 131.6
-     - 149.6
-     - 200.0
+     - 122.6
+     - 167.9
+     - 189.1
      - mV pp
      - extraction, CI sign-off (loadstep)
    * - Start-up to 98% of the final mean
      - 1 uA, from EN's rise
-     - 42.5
-     - 52.6
-     - 71.5
+     - 44.6
+     - 56.5
+     - 77.5
      - us
      - extraction, CI sign-off (startup)
    * - VHV at TRIP's first rise
      - after enable, TEST_EN low or rising with EN
-     - 5.064
-     - 5.090
-     - 5.107
+     - 5.045
+     - 5.088
+     - 5.088
      - V
      - extraction, CI sign-off (startup)
    * - Supply current
      - 1 uA, tt
      -
-     - 10.84
+     - 10.91
      -
      - uA
      - extraction, CI sign-off (regulation)
    * - Power efficiency
      - 1 uA, tt
      -
-     - 25.8
+     - 25.6
      -
      - %
      - extraction, CI sign-off (regulation)
    * - Switch drop at the end of transfer
      - 1 uA, in regulation
-     - 1.01
-     - 1.02
-     - 1.61
+     - 0.81
+     - 0.81
+     - 1.54
      - mV
      - extraction, CI sign-off (regulation)
    * - ATEST against VHV/5
      - test mode, 10 pF and 1 GOhm
-     - -0.243
-     - -0.222
-     - -0.160
+     - -0.372
+     - -0.203
+     - -0.150
      - %
      - extraction, CI sign-off (testmode)
    * - Largest gate voltage
-     - regulation / start-up, disable and re-enable / test-mode entry
+     - regulation / start-up / test-mode entry
      -
-     - 3.62 / 4.21 / 3.66
-     - 3.89 / 4.25 / 3.89
+     - 3.68 / 3.86 / 3.68
+     - 4.02 / 4.02 / 4.02
      - V
      - extraction, CI sign-off
+   * - Largest gate voltage
+     - disable, discharge to 2 V or 4 V and re-enable, 0.2 ns steps after each enable
+     -
+     - 3.75
+     - 4.01
+     - V
+     - extraction, CI sign-off (reenable)
+   * - VHV at TRIP's first rise
+     - each re-enable from 2 V or 4 V, TEST_EN low or rising with EN
+     - 5.034
+     - 5.085
+     - 5.109
+     - V
+     - extraction, CI sign-off (reenable)
    * - Open-loop VHV
      - 1.62 V, 1 uA
-     - 7.70
-     - 8.00
-     - 8.23
+     - 7.64
+     - 7.96
+     - 8.20
      - V
      - model, CI sign-off (model)
    * - Load for regulation
@@ -238,16 +252,16 @@ in ``doc/runs.rst``.
      - schematic, CI sign-off (model fit)
    * - Comparator decision delay
      - 10 mV overdrive
-     - 157.9
-     - 164.7
-     - 203.9
+     - 158.3
+     - 165.4
+     - 204.4
      - ns
      - schematic, CI sign-off (model fit)
    * - Clock gating latency
      - CLK fall to the first PH2 after RUN rises
-     - 25.7
-     -
-     - 36.6
+     - 34.6
+     - 35.6
+     - 51.8
      - ns
      - schematic, CI sign-off (model fit)
    * - Dead time between phases
@@ -357,7 +371,8 @@ The production test uses the sequencer with the pump in test mode:
 
 A cold start with every node at 0 V and 1 uA counted 55 at tt, 75 at ss_cold, 65 at ss_hot and 44
 at ff_hot, the same with TEST_EN rising together with EN (CLK rising edges between EN's rise and
-TRIP's first rise in the CI sign-off start-up bench, extraction). The model's testbench counts 54 at
+TRIP's first rise in the start-up bench of the previous revision's CI sign-off, extraction; not
+counted again after the clock driver's retiming changed, which moved start-up by 2 to 6 us). The model's testbench counts 54 at
 tt. The mismatch run, other loads and the tester's own timing were not run for the count, so the
 window is left to the test program; a window of 44 to 75 holds the four corners with no margin.
 
@@ -393,29 +408,29 @@ runs the model and a 160 us transistor start-up of the whole circuit at the same
      - Final mean, transistors / model (V)
      - Open-loop VHV at 1.62 V, 1 uA (V)
    * - tt
-     - 52.56
-     - 53.51
-     - 1.81
-     - 5.033 / 5.031
-     - 8.00
+     - 56.54
+     - 56.51
+     - 0.05
+     - 5.029 / 5.028
+     - 7.96
    * - ss_cold
-     - 71.55
-     - 71.52
-     - 0.04
-     - 5.012 / 5.012
-     - 7.70
+     - 77.53
+     - 76.52
+     - 1.30
+     - 5.009 / 5.012
+     - 7.64
    * - ss_hot
-     - 61.77
-     - 62.52
-     - 1.22
-     - 5.010 / 5.007
-     - 8.13
+     - 65.72
+     - 65.53
+     - 0.30
+     - 5.010 / 5.008
+     - 8.10
    * - ff_hot
-     - 41.58
-     - 42.51
-     - 2.25
-     - 5.007 / 5.004
-     - 8.23
+     - 44.60
+     - 44.52
+     - 0.18
+     - 5.045 / 5.031
+     - 8.20
 
 The specification allows 15% on start-up and asks at least 6.0 V open loop. The model leaves out
 backward conduction in the dead time, the ladder's discharge devices and leakage, and its

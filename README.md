@@ -36,27 +36,31 @@ start-up beside it. The datasheet, with every figure's run and source, is
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Mean VHV, 1 uA (V) | 4.8 to 5.2 | 5.033 | 5.009 | 5.009 | 5.033 | met |
-| Mean VHV, 0 uA (V) | 4.8 to 5.2 | 5.033 | 5.027 | 5.023 | 5.015 | met |
-| Mean VHV over 16 mismatch samples, 0 and 1 uA (V) | 4.8 to 5.2 | 4.998 to 5.061 | | | | met |
-| Start-up, enable to 98% of the final mean (us) | at most 200 | 52.6 | 71.5 | 61.7 | 42.5 | met |
-| Ripple, worst of 0 and 1 uA (mV) | at most 250 | 155.9 | 112.9 | 118.6 | 189.8 | met |
-| Load step 0 to 1 uA and back (mV peak-to-peak) | at most 250 | 149.6 | 131.6 | 151.4 | 200.0 | met |
-| Switch drop at the end of transfer, 1 uA (mV) | at most 300 | 1.02 | 1.01 | 1.61 | 1.02 | met |
-| Switch drop, pump core alone near 5 V (mV) | at most 300 | 1.00 | 0.99 | 1.47 | 1.00 | met |
-| Supply current, 1 uA (uA) | at most 25 | 10.84 | | | | met |
-| ATEST against VHV/5 (%) | -1 to 1 | -0.222 | -0.160 | -0.181 | -0.243 | met |
-| Largest gate voltage in regulation (V) | at most 5 | 3.62 | 3.29 | 3.24 | 3.89 | met |
-| Largest gate voltage in start-up, disable and re-enable (V) | at most 5 | 4.21 | 4.06 | 3.87 | 4.25 | met |
-| Largest gate voltage entering test mode (V) | at most 5 | 3.66 | 3.29 | 3.24 | 3.89 | met |
-| VHV at TRIP's first rise after enable (V) | 4.8 to 5.2 | 5.090 | 5.064 | 5.071 | 5.107 | met |
-| VHV at TRIP's first rise, TEST_EN with EN (V) | 4.8 to 5.2 | 5.090 | 5.065 | 5.071 | 5.107 | met |
-| Mean VHV, 1 uA, clock of 30 ns edges and 45% duty (V) | 4.8 to 5.2 | 5.027 | 5.011 | 5.009 | 5.039 | met |
-| Ripple, 1 uA, clock of 30 ns edges and 45% duty (mV) | at most 250 | 148.2 | 107.7 | 116.8 | 190.6 | met |
-| Power efficiency, 1 uA (%, stretch) | at least 20 | 25.8 | | | | met |
-| Model start-up against the transistors (%) | at most 15 | 1.81 | 0.04 | 1.22 | 2.25 | met |
-| Largest switch loss in the model's fit (mV) | at most 300 | 0.97 | 0.97 | 1.96 | 0.97 | met |
-| Open-loop VHV at 1.62 V and 1 uA, model (V, stretch) | at least 6.0 | 8.00 | 7.70 | 8.13 | 8.23 | met |
+| Mean VHV, 1 uA (V) | 4.8 to 5.2 | 5.025 | 5.007 | 5.005 | 5.047 | met |
+| Mean VHV, 0 uA (V) | 4.8 to 5.2 | 5.040 | 5.024 | 5.019 | 5.012 | met |
+| Mean VHV over 16 mismatch samples, 0 and 1 uA (V) | 4.8 to 5.2 | 5.000 to 5.054 | | | | met |
+| Start-up, enable to 98% of the final mean (us) | at most 200 | 56.5 | 77.5 | 65.6 | 44.6 | met |
+| Ripple, worst of 0 and 1 uA (mV) | at most 250 | 149.7 | 106.9 | 113.9 | 183.0 | met |
+| Load step 0 to 1 uA and back (mV peak-to-peak) | at most 250 | 167.9 | 122.6 | 150.3 | 189.1 | met |
+| Switch drop at the end of transfer, 1 uA (mV) | at most 300 | 0.81 | 1.13 | 1.54 | 1.23 | met |
+| Switch drop, pump core alone near 5 V (mV) | at most 300 | 1.03 | 1.04 | 1.15 | 1.03 | met |
+| Supply current, 1 uA (uA) | at most 25 | 10.91 | | | | met |
+| ATEST against VHV/5 (%) | -1 to 1 | -0.203 | -0.150 | -0.265 | -0.372 | met |
+| Largest gate voltage in regulation (V) | at most 5 | 3.68 | 3.30 | 3.29 | 4.02 | met |
+| Largest gate voltage in start-up, TEST_EN low and with EN (V) | at most 5 | 3.86 | 3.51 | 3.52 | 4.02 | met |
+| Largest gate voltage entering test mode (V) | at most 5 | 3.68 | 3.30 | 3.29 | 4.02 | met |
+| Largest gate voltage through a re-enable from 2 V and 4 V, 0.2 ns steps (V) | at most 4.5 (own) | 3.75 | 3.45 | 3.41 | 4.01 | met |
+| VHV at TRIP's first rise after enable (V) | 4.8 to 5.2 | 5.088 | 5.065 | 5.066 | 5.046 | met |
+| VHV at TRIP's first rise, TEST_EN with EN (V) | 4.8 to 5.2 | 5.088 | 5.065 | 5.067 | 5.045 | met |
+| VHV at TRIP's first rise after each re-enable from 2 V and 4 V, worst (V) | 4.8 to 5.2 | 5.085 | 5.068 | 5.075 | 5.109 | met |
+| The same with TEST_EN rising with EN (V) | 4.8 to 5.2 | 5.085 | 5.058 | 5.075 | 5.109 | met |
+| Malformed clock phases, every whole-circuit bench and the mismatch run | 0 | 0 | 0 | 0 | 0 | met |
+| Mean VHV, 1 uA, clock of 30 ns edges and 45% duty (V) | 4.8 to 5.2 | 5.023 | 5.008 | 5.011 | 5.048 | met |
+| Ripple, 1 uA, clock of 30 ns edges and 45% duty (mV) | at most 250 | 148.6 | 105.1 | 154.5 | 182.3 | met |
+| Power efficiency, 1 uA (%, stretch) | at least 20 | 25.6 | | | | met |
+| Model start-up against the transistors (%) | at most 15 | 0.05 | 1.30 | 0.30 | 0.18 | met |
+| Largest switch loss in the model's fit (mV) | at most 300 | 1.01 | 1.01 | 1.50 | 1.00 | met |
+| Open-loop VHV at 1.62 V and 1 uA, model (V, stretch) | at least 6.0 | 7.96 | 7.64 | 8.10 | 8.20 | met |
 | Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | | | | met |
 | Sequencer setup / hold slack, slow corner (ns) | at least 0 | 596.80 / 0.21 | | | | met |
 | Sequencer setup / hold slack, fast corner (ns) | at least 0 | 598.99 / 0.14 | | | | met |
@@ -65,14 +69,19 @@ start-up beside it. The datasheet, with every figure's run and source, is
 The pump core's own row comes from `signoff run signoff/gielift_pump.toml` (kind analog), which
 also holds the core's DRC (KLayout and Magic, no errors), LVS (matched) and extraction. The core is
 493.7 x 98.4 um (48,584 um2, reported only). The slow-clock rows run the regulation bench with a
-2 ns step limit, for the reason given in `doc/failures.rst`. The whole circuit was also run once
-at the corner crossings outside the four corners (`make crossings`), where every row was met
-(`doc/runs.rst`).
+2 ns step limit, for the reason given in `doc/failures.rst`; the other benches run at 20 ns, which
+runs at 1 ns confirm (`doc/runs.rst`), and the re-enable bench places 0.2 ns steps after each
+enable. The whole circuit was run once at the corner crossings outside the four corners
+(`make crossings`) on the previous revision, where every row was met (`doc/runs.rst`). On this
+revision only the re-enable bench was run at a crossing (ss, 1.98 V, -40 C, low passives: 4.14 V
+largest gate voltage); `make crossings` has not been repeated with the new clock driver and pump
+discharge devices.
 
 The sequencer's rows run once, at tt: its testbench and reset test in Icarus, and its flow, the
 stock sky130hd OpenROAD flow at a 1 us period timed at the slow (ss, 100 C, 1.60 V) and fast
-(ff, -40 C, 1.95 V) Liberty corners with a 5% derate. `signoff/pending` lists open rows and parts
-not yet built, each with its reason, and is empty on this revision.
+(ff, -40 C, 1.95 V) Liberty corners with a 5% derate. `signoff/pending` lists the parts not yet
+built, each with its reason: the layouts of the divider, comparator, mux and clock driver, and the
+drawn macro, with their locked configurations.
 
 Four planted faults are run by sign-off, each a patch applied to a copy: the divider's tap one
 unit too low (caught by `vhv_typical`), stage 2's pull-down drawn on VSS (caught by
@@ -80,26 +89,28 @@ unit too low (caught by `vhv_typical`), stage 2's pull-down drawn on VSS (caught
 (caught by LVS in `signoff/gielift_pump.toml`), and a sequencer counter that wraps (caught by
 `sequencer_bench`).
 
-On this revision `.ci/run` on a clean clone took 24 minutes on 8 cores (144 CPU-minutes), and
-both configurations ended in `SIGNOFF PASS` with all four faults caught. `signoff run --release` on the
-same clone also ended in `SIGNOFF PASS` for both configurations.
+`.ci/run` on a clean clone of this revision's circuits ended in `SIGNOFF PASS` for both
+configurations with all four faults caught. It took 36 minutes on 8 cores (166 CPU-minutes), with
+other simulations sharing the machine. A release run was not made, since the pending list is not
+empty.
 
 ![VHV and the clock's bursts at tt with 1 uA](doc/regulation_tt.png)
 
 The plot is the regulation bench at tt with 1 uA of photocurrent, with the extracted pump core and
-the other blocks as schematics, from `make sim`. Each burst starts when TRIP falls, and two PH1 kicks of about 70 mV take VHV back
-over the comparator's upper threshold.
+the other blocks as schematics, from `make sim` on this revision. Each burst starts when TRIP falls,
+and PH1 kicks of 10 to 70 mV take VHV back over the comparator's upper threshold.
 
 ## Blocks
 
 | Cell | Ports | Schematic |
 |---|---|---|
-| `gielift_clkgen` | VDD VSS CLK EN RUN PH1 PH2 PH1B | `spice/gielift_clkgen.spice`: input inverters, EN and RUN flip-flops of ratioed latches on CLK's falling edge, NOR non-overlap with a res_high_po dead time, PH1B, tapered drivers |
-| `gielift_pump` | VDD VSS PH1 PH2 PH1B VHV | `spice/gielift_pump.spice`: five stages of 10 pF cap_mim_m3_1, switch, auxiliary inverter, well selectors, discharge and gate-clamp diodes; output diode. Drawn by `layout/gielift_pump.tcl` (493.7 x 98.4 um) |
+| `gielift_clkgen` | VDD VSS CLK EN RUN PH1 PH2 PH1B | `spice/gielift_clkgen.spice`: input inverters, EN and RUN latches written only while CLK is high, a CLK-fall delay ahead of the gate, NOR non-overlap with a res_high_po dead time, PH1B, tapered drivers |
+| `gielift_pump` | VDD VSS PH1 PH2 PH1B VHV | `spice/gielift_pump.spice`: five stages of 10 pF cap_mim_m3_1, switch, auxiliary inverter, well selectors, discharge devices (MD3 and MD5 gated from the node above) and gate-clamp diodes; output diode. Drawn by `layout/gielift_pump.tcl` (493.7 x 98.4 um) |
 | `gielift_divider` | VHV TAP VSS | `spice/gielift_divider.spice`: 20 x 1 MOhm res_xhigh_po units with dummies, 2.6 pF speed-up capacitor |
-| `gielift_comp` | VDD VSS EN INP INN TRIP | `spice/gielift_comp.spice`: resistor-biased NMOS pair with cross-coupled load, output stage; TRIP low while EN is low |
+| `gielift_comp` | VDD VSS EN INP INN TRIP | `spice/gielift_comp.spice`: resistor-biased NMOS pair with cross-coupled load, output stage held high while EN is low, so TRIP is low then and rises only on a decision |
 | `gielift_mux` | VDD VSS EN TEST_EN TRIP TAP VREF ATEST | `spice/gielift_mux.spice`: two transmission-gate changeovers, 10 pF dummy, a latch that arms the changeover at the first trip; the unselected side held at VREF, or at VSS while EN is low |
 | `gielift` (top, `spice/gielift.spice`) | VDD VSS CLK EN VREF TEST_EN VHV ATEST TRIP | the leaves, the RUN inverter and 100 pF of cap_mim_m3_1 on VHV |
+| `gielift` symbol (`xschem/gielift.sym`) | VDD VSS CLK EN VREF TEST_EN VHV ATEST TRIP, in that order | places the whole IP in an xschem schematic; its netlist instantiates `gielift` and includes `spice/` (`tests/test_symbol.py` checks the port order) |
 | `gielift_seq` (`rtl/gielift_seq.sv`) | clk rst_n en trip win_lo[7:0] win_hi[7:0] count[7:0] done pass | SystemVerilog: reset synchroniser, two-flip-flop synchronisers on EN and TRIP, saturating 8-bit count, DONE at the first trip, window compare |
 | `gielift_model` (`model/gielift_model.sv`) | CLK EN TEST_EN, real VDD VREF ILOAD, real VHV ATEST, TRIP | real-number model of the pump, divider, comparator, clock gating and mux, fitted per corner |
 
@@ -134,6 +145,9 @@ list. `make sim` and `make test` install numpy, matplotlib and pytest for `pytho
 are missing.
 
 The benches in `benches/` are plain ngspice decks on the whole circuit (`regulation`, `startup`,
-`testmode`, `loadstep`). Their figures come from `python3 -m gielift.post BENCH`, which reads the
+`reenable`, `testmode`, `loadstep`). Their figures come from `python3 -m gielift.post BENCH`, which reads the
 run's waveforms: means and peak-to-peak over whole kick-to-kick limit cycles, switch drops at the
-end of each transfer, and gate and junction stress over every pump device.
+end of each transfer, gate and junction stress over every pump device, VHV at TRIP's first rise
+after every enable, and a count of malformed clock phases (a PH1 or PH2 pulse under 400 ns, a PH1
+fall more than 100 ns after the last CLK fall, the clock still running a period after TRIP rose
+or still parked two periods after TRIP fell), which rows hold at 0.
