@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCKS := clkgen_block divider_block comp_block comp_enable mux_block
 
-.PHONY: all sim test deps blocks crossings noise model-sweeps clean
+.PHONY: all sim test deps blocks crossings noise model-sweeps clkgen-sweep clean
 
 # pump core layout; Magic exits 0 on a script error, so a missing GDS is the failure
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -59,6 +59,11 @@ crossings: all deps
 		signoff sim crossings/gielift.toml regulation startup reenable --corner $$corner -D scale=$$scale \
 			--samples 0 -j 4 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 		grep -E '^(row|regulation|startup|reenable)' build/crossings/$$corner.log; done
+
+# The clock driver alone with RUN and EN edges swept across the CLK fall, at the four corners,
+# outside CI (doc/runs.rst)
+clkgen-sweep: deps
+	$(PYTHON) -m gielift.sweep --step 0.5n --out build/clkgen_sweep
 
 # Model sweeps outside CI: the model bench at tt fits the model, then the fit runs VHV and
 # efficiency against load (0 to 10 uA) and start-up against supply; plots into doc/

@@ -24,7 +24,7 @@ catest atest 0 10p
 ratest atest 0 1G
 ctrip trip 0 10f
 
-* ladder precharged with the clock parked and the EN flip-flop cleared
+* ladder precharged with the clock parked and the EN latch cleared
 .ic v(vhv)={precharge} v(xdut.xpump.n1)={vdd+0.75} v(xdut.xpump.n2)={vdd+0.75}
 + v(xdut.xpump.n3)={vdd+2.3} v(xdut.xpump.n4)={vdd+2.3} v(xdut.xpump.n5)={precharge+0.6}
 + v(xdut.tap)={precharge/5} v(atest)=1.0

@@ -34,7 +34,7 @@ ratest atest 0 1G
 ctrip trip 0 10f
 
 * clock parked with PH1 high until EN rises, so odd nodes start high, and the EN
-* flip-flop cleared, since the operating point can leave its latches either way
+* latch cleared, since the operating point can leave it either way
 .ic v(vhv)={precharge} v(xdut.xpump.n1)={vdd+0.75} v(xdut.xpump.n2)={vdd+0.75}
 + v(xdut.xpump.n3)={vdd+2.3} v(xdut.xpump.n4)={vdd+2.3} v(xdut.xpump.n5)={precharge+0.6}
 + v(xdut.tap)={precharge/5} v(atest)=1.0

@@ -198,10 +198,22 @@ every TRIP and EN edge against the clock, and restarts from the same state at sm
      - Fix
      - Covered by
    * - R1
-     - RUNT_CASE
+     - In 4 of the 16 mismatch runs of the regulation bench (tt, 1 uA, 20 ns step limit) the clock
+       driver made phases that it must never make: a 2.0 ns PH2 pulse and a 19 ns PH1 low pulse that
+       left 1227 mV across switch 3 (sample 2), bursts starting in mid-period and 163 to 281 ns after
+       the CLK fall (samples 8 and 16), and at ff_hot with a 0.8 MHz clock 990 mV across switches 1, 3
+       and 5. A RUN retiming latch changed state inside one step of 3 to 20 ns with both of its write
+       stacks off. At a 0.5 ns limit no RUN or EN edge timing cut a phase.
      - serious
-     - RUNT_FIX
-     - RUNT_COVER
+     - RUN and EN are latched once, written only while CLK is high and the gate is held high, and the
+       gate's clock input rises 10 to 20 ns after the CLK fall, so the latch outputs move only where
+       they cannot cut a phase and have that long to settle. The clocked device of each write stack is
+       at its foot with its source on VSS, and each latch node carries a 5 x 5 um MIM. The clock
+       driver's edge sweep at 20 ns went from 951 malformed phases to 1 in 2576 points. The slow-clock
+       rows keep their 2 ns limit, since a 20 ns step across a 30 ns CLK edge still flipped a latch.
+     - The malformed-phase rows at every corner and over the mismatch run, and the clock driver's edge
+       sweep (``python3 -m gielift.sweep``, ``benches/clkgen_trip_sweep.sp``) at 0.5 ns, recorded in
+       ``doc/runs.rst`` with the step-limit comparison.
    * - R2
      - Re-enable at tt with 0.5 uA and VHV discharged only to 1.97 V (tap 0.39 V). TRIP rose within
        1 ns of EN and stayed high for 225 ns, because the comparator's output stage kept the low

@@ -63,6 +63,43 @@ Netlist without a subcircuit
    lost and the netlist came out as ``**.subckt``. Both settings now go in one ``--tcl``, and the
    Makefile fails on a netlist without its ``.subckt`` line.
 
+Phases cut by a retiming latch that flipped inside one step
+   In mismatch sample 2 of the regulation bench (tt, 1 uA, 20 ns step limit) PH2 made a 2.0 ns
+   pulse at 52.02 us and PH1 a 19 ns low pulse, and 1227 mV stayed across switch 3. A rerun of
+   that sample with the latch nodes saved showed the RUN master latch falling from 1.80 V to
+   0.55 V within one 3.0 ns step, while clk_int was at 0 V and RUN was still at 1.80 V, so with
+   both of its write stacks off. The slave, open while CLK is low, followed, run_q fell about
+   24 ns after the CLK fall and the gate cut PH2 and PH1's low half. TRIP's rise 22 ns after that
+   CLK fall was only the event the solver stepped across. No RUN or EN timing cuts a phase in the
+   circuit itself: the driver alone, with RUN and EN edges swept from 20 ns before to 60 ns after
+   a CLK fall at a 0.5 ns limit, made no malformed phase at any corner, and a bisection of the
+   RUN edge onto the sampling instant at ff_hot left run_q at most 1.85 ns after the CLK fall,
+   against about 3.5 ns before the gate's clock input rose. The same sweep at a 20 ns limit made
+   951 malformed phases, 931 of them at ss_cold. The clocked NMOS sat at the top of each write
+   stack with its source on the stack's middle node, which floats while the data device is off
+   and moves with the input and its neighbours. We think the solver, within one long step, passed
+   through states in which that device conducted, and settled the 5 fF pair in its other state.
+
+   The driver now latches RUN and EN once, in a latch written only while CLK is high and the
+   gate is already held high. The gate's clock input falls with CLK but rises 13 ns (tt) after
+   the CLK fall, so a latch output moves only where it cannot cut a phase, and a latch left
+   undecided by an edge at the CLK fall has 10 to 19 ns to settle. The clocked NMOS of each stack
+   is at the foot with its source on VSS, so only the sample clock itself can open a write path,
+   and a 5 x 5 um MIM on each latch node keeps the charge shared with a floating stack node to
+   about 70 mV. The sweep reads no malformed phase at any corner at 0.5 ns, and 1 in 2576 points
+   at 20 ns (tt, RUN rising 8 ns after a CLK fall) against 951 before. Bisecting the RUN edge onto
+   the sampling instant at ff_hot left run_q at most 2.45 ns after the CLK fall, against 10.2 ns
+   before the gate's clock input rises. In the whole circuit at 20 ns, the first version of the
+   new latch, with its clocked devices still at the top of the stacks, flipped in mismatch
+   sample 4 when RUN rose within one 20 ns step; with the clocked devices at the foot that sample
+   and all others were clean.
+
+   A long step can still flip the new latch where the solver crosses a slow (30 ns) CLK edge. In
+   the slow-clock case of the regulation bench at tt with a 20 ns limit, the RUN latch went from
+   0 to 1.26 V within one 4.5 ns step in which clk_n had just begun to fall and the sample clock
+   stayed at 0 V, and PH1 made a 6.5 ns low pulse. The same case at 1 ns is clean, and the
+   slow-clock rows keep their 2 ns limit.
+
 Pump core
 ---------
 

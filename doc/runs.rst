@@ -490,3 +490,249 @@ crossings/gielift.toml reenable --corner ss_cold_1v98 --samples 0 --at reenable_
 the same with ``--at window_step=0.2n``. The runs before it used a copy of the previous core
 (MD3 and MD5 diode-connected, capacitor top plates contacted over their whole area) and its GDS.
 The crossing is also in ``crossings/gielift.toml``, and ``make crossings`` runs the bench there.
+
+Clock driver edges and step limit
+---------------------------------
+
+In this section "before" is the clock driver with two-latch flip-flops that sample on the CLK
+fall, and "after" is ``spice/gielift_clkgen.spice`` as it stands, with RUN and EN latched while
+CLK is high and the clocked devices at the foot of the write stacks. The clock driver runs are of
+the driver alone (schematic); the whole-circuit runs use the extracted pump core and the other
+blocks as schematics.
+
+Edge sweep of the clock driver
+   ``python3 -m gielift.sweep`` runs ``benches/clkgen_trip_sweep.sp`` on the driver alone at the four
+   corners of the limits file, with the kit's corner sections as sign-off includes them. CLK comes
+   through 50 ohm with 2 ns edges, and RUN and EN each from a 100 ns ramp through two minimum
+   inverters (as TRIP reaches RUN through the top's inverter), so their edges take about 1.2 ns and
+   carry no source breakpoint. One run sweeps one edge kind: RUN falling, RUN rising, EN falling or
+   EN rising. Point k puts the edge 20 ns before to 60 ns after a CLK fall in 0.5 ns steps
+   (161 points; measured pin to pin the edges fall 21 ns before to 65 ns after), takes it back
+   250 ns after the next CLK fall, and lets the clock park or run for a whole period before the
+   next point. A malformed phase is a PH1 or PH2 pulse, high or low, under 400 ns; a PH1 fall more
+   than 60 ns after the CLK fall before it (PH1 falls 7 to 30 ns after it at every corner, so
+   60 ns catches the late burst starts of 163 to 281 ns seen in the whole circuit); PH1 and PH2
+   both above 10% of VDD; PH1B low while PH1 is low; a PH1 fall from the first CLK fall that comes
+   more than 100 ns after a falling EN or RUN until the input comes back (no park); and no PH1
+   fall by 60 ns after the first CLK fall that comes more than 100 ns after a rising EN or RUN
+   (no start).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Driver, step limit
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - before, 0.5 ns
+        - 0
+        - 0
+        - 0
+        - 0
+      * - before, 20 ns
+        - 16
+        - 931
+        - 4
+        - 0
+      * - after, 0.5 ns
+        - 0
+        - 0
+        - 0
+        - 0
+      * - after, 20 ns
+        - 1
+        - 0
+        - 0
+        - 0
+
+   Each cell counts malformed phases over the four edge kinds, 644 points. The driver after the
+   rework was also swept with RUN and EN rising from 20 ns before to 40 ns after the CLK rise
+   (``--first 480n --points 121``), where its sample window opens, and made none at any corner.
+   The runs at 0.5 ns cost about 450 s of CPU each (483 us simulated), those at 20 ns about 60 s.
+   The runs of the driver before the rework used an earlier form of the deck, with a second pulse
+   source for the input not swept whose corners lay after the run's end; the swept edges were the
+   same.
+
+   ::
+
+      python3 -m gielift.sweep --step 0.5n --out build/sound/after_0p5n
+      python3 -m gielift.sweep --step 20n --out build/sound/after_20n
+      python3 -m gielift.sweep --first 480n --points 121 --kinds run_rise en_rise --step 0.5n
+
+Clock driver before and after the rework
+   ``benches/clkgen_block.sp`` at the four corners (corner sections as above), before / after:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - Dead time PH1 to PH2 (ns)
+        - 16.9 / 16.9
+        - 17.9 / 17.9
+        - 24.2 / 24.2
+        - 19.8 / 19.8
+      * - Dead time PH2 to PH1 (ns)
+        - 17.0 / 17.0
+        - 18.1 / 18.1
+        - 24.3 / 24.3
+        - 19.9 / 19.9
+      * - PH1B lead inside PH1 (ns)
+        - 4.80 / 4.80
+        - 7.07 / 7.07
+        - 7.22 / 7.22
+        - 3.94 / 3.94
+      * - PH1B lag inside PH1 (ns)
+        - 4.42 / 4.38
+        - 5.69 / 5.72
+        - 6.36 / 6.38
+        - 3.69 / 3.69
+      * - PH1 fall after the CLK fall (ns)
+        - 9.4 / 19.4
+        - 13.2 / 28.1
+        - 13.4 / 28.7
+        - 7.6 / 14.9
+      * - PH1 rise after the CLK rise (ns)
+        - 22.5 / 19.9
+        - 25.3 / 22.1
+        - 32.2 / 28.4
+        - 24.4 / 22.3
+      * - PH2 pulse on restart (ns)
+        - 479 / 467
+        - 476 / 458
+        - 470 / 451
+        - 477 / 468
+      * - Supply charge per period, less the load (pC)
+        - 3.27 / 3.36
+        - 2.65 / 2.72
+        - 2.97 / 3.09
+        - 4.09 / 4.15
+      * - Parked supply current, CLK running (uA)
+        - 0.18 / 0.31
+        - 0.16 / 0.27
+        - 0.17 / 0.29
+        - 0.28 / 0.47
+
+   PH1 now rises 2 to 4 ns earlier after the CLK rise and falls 7 to 15 ns later after the CLK
+   fall, so PH1's high pulse is 9 to 19 ns longer and PH2's shorter by as much. The sampling
+   instant is still the CLK fall, so a trip stops the pump at the same CLK fall as before. The
+   parked current rose by 0.13 uA (tt) and 0.19 uA (ff_hot), by our estimate mostly the gate
+   charge of the long-channel clock delay (about 60 fF), which toggles while parked.
+
+Step-limit comparison
+   The regulation bench at tt and 1 uA over the 16 mismatch samples, with the reworked driver,
+   at four step limits (extracted core):
+
+   ::
+
+      signoff sim signoff/gielift.toml regulation --corner tt --samples 16 --at iload=1e-6 \
+          --at step_limit=1e-9 -j 1 --out build/sound/reg_1n
+      (the same with step_limit=2e-9, 5e-9 and 2e-8)
+      signoff sim signoff/gielift.toml startup --corner tt --at test_with_en=0 --at step_limit=1e-9
+      signoff sim signoff/gielift.toml testmode --corner tt --at step_limit=1e-9
+      signoff sim signoff/gielift.toml loadstep --corner tt --at step_limit=1e-9
+      (the last three also with step_limit=2e-8)
+
+   Each regulation command also runs the nominal sample and the slow-clock case (30 ns edges, 45%
+   duty), since ``--at step_limit`` overrides that row's own 2 ns.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Mean VHV (V), 20 / 5 / 2 / 1 ns
+        - Ripple (mV)
+        - Switch drop (mV)
+        - Malformed phases
+      * - nominal
+        - 5.0249 / 5.0249 / 5.0249 / 5.0281
+        - 148.6 / 148.5 / 148.6 / 148.6
+        - 0.81 / 0.82 / 1.24 / 1.15
+        - 0 / 0 / 0 / 0
+      * - sample 2
+        - 5.0118 / 5.0117 / 5.0117 / 5.0103
+        - 141.9 / 141.8 / 141.8 / 140.6
+        - 0.80 / 0.81 / 1.25 / 1.13
+        - 0 / 0 / 0 / 0
+      * - sample 7
+        - 5.0051 / 5.0051 / 5.0051 / 5.0039
+        - 148.3 / 148.3 / 148.3 / 148.2
+        - 0.82 / 0.82 / 1.24 / 1.14
+        - 0 / 0 / 0 / 0
+      * - sample 8
+        - 4.9996 / 4.9996 / 4.9996 / 5.0000
+        - 148.4 / 148.4 / 148.4 / 148.4
+        - 0.84 / 0.79 / 1.25 / 1.17
+        - 0 / 0 / 0 / 0
+      * - sample 9
+        - 5.0220 / 5.0220 / 5.0220 / 5.0216
+        - 148.5 / 148.5 / 148.5 / 139.8
+        - 0.81 / 0.79 / 1.23 / 1.13
+        - 0 / 0 / 0 / 0
+      * - sample 13
+        - 5.0169 / 5.0169 / 5.0169 / 5.0053
+        - 138.2 / 138.2 / 138.2 / 134.5
+        - 1.20 / 1.20 / 1.24 / 1.13
+        - 0 / 0 / 0 / 0
+      * - sample 16
+        - 5.0005 / 5.0005 / 5.0005 / 4.9990
+        - 148.7 / 148.6 / 148.6 / 148.6
+        - 0.81 / 1.20 / 1.24 / 1.16
+        - 0 / 0 / 0 / 0
+      * - all 16 samples, largest difference to 1 ns
+        - 11.6 mV (20, 5 and 2 ns)
+        - 8.7 mV
+        - 0.37 mV (20 ns), 0.12 mV (2 ns)
+        - none
+      * - slow clock, nominal sample
+        - 5.0231 / 5.0243 / 5.0233 / 5.0234
+        - 148.6 / 148.6 / 148.6 / 148.6
+        - 1.13 / 1.21 / 1.05 / 1.06
+        - 2 / 0 / 0 / 0
+
+   The runs at 20, 5 and 2 ns agree with each other within 0.6 mV of mean and 1.6 mV of ripple in
+   every sample (20 and 5 ns within 0.1 mV of both). The 1 ns run differs from all three in
+   samples 9 and 13 only, with no malformed phase: in sample 13 the settled window holds 7 limit
+   cycles at 1 ns and 6 at the other limits, and in sample 9 the ripple differs by 8.7 mV over the
+   same 5 cycles. Since 2 ns sides with 5 and 20 ns, we read this as the loop's burst sequence
+   following a different path, not as an error of the longer steps. No run of the 16
+   samples and the nominal sample made a malformed phase at any limit. The slow-clock case made 2
+   at 20 ns, a RUN latch flipped inside a 4.5 ns step across the slow CLK edge (see the failure
+   notes), and none at 5 ns and below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench (tt)
+        - 20 ns
+        - 1 ns
+      * - startup: start-up (us), VHV at first trip (V), final mean (V)
+        - 56.53, 5.088, 5.0258
+        - 56.55, 5.080, 5.0248
+      * - startup: largest gate voltage (V), malformed phases
+        - 3.86, 0
+        - 3.99, 0
+      * - testmode: ATEST error (%), largest gate voltage (V), malformed phases
+        - -0.2033, 3.68, 0
+        - -0.2020, 3.70, 0
+      * - loadstep: VHV peak-to-peak (mV), malformed phases
+        - 167.9, 0
+        - 167.4, 0
+
+   One regulation run of 100 us (sample 1, the run folder's deck rerun under ``/usr/bin/time``)
+   took 29 s of CPU at 20 ns, 52 s at 5 ns and 173 s at 1 ns, so 0.29, 0.52 and 1.73 s per
+   simulated us, with two other simulations running on the machine.
+
+   With this driver the 20 ns limit gives the figures of the shorter limits and no malformed
+   phase in every run with the bench's 2 ns clock edges, so the regulation, start-up, test-mode
+   and load-step rows can keep 20 ns. The largest gate voltage is the exception, as before: it
+   needs the converged steps that the re-enable bench places after each enable (3.86 V at 20 ns
+   against 3.99 V at 1 ns in the start-up). The slow-clock rows must keep a short limit, since
+   20 ns flipped the latch there; 5 ns was clean in that one run and 2 ns, their present limit,
+   is the one with a converged comparison behind it. The clock driver's sweep at 20 ns still made
+   one malformed phase in 2576 points (tt, RUN rising 8 ns after a CLK fall), so the
+   malformed-phase rows remain the check on every run.
