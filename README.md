@@ -90,8 +90,7 @@ unit too low (caught by `vhv_typical`), stage 2's pull-down drawn on VSS (caught
 `sequencer_bench`).
 
 `.ci/run` on a clean clone of this revision's circuits ended in `SIGNOFF PASS` for both
-configurations with all four faults caught. It took 36 minutes on 8 cores (166 CPU-minutes), with
-other simulations sharing the machine. A release run was not made, since the pending list is not
+configurations with all four faults caught. It took 22.5 minutes on 8 cores (140 CPU-minutes). A release run was not made, since the pending list is not
 empty.
 
 ![VHV and the clock's bursts at tt with 1 uA](doc/regulation_tt.png)
