@@ -70,6 +70,19 @@ def edges(t, v, level):
     return times[order], np.concatenate((np.ones(rise.size, bool), np.zeros(fall.size, bool)))[order]
 
 
+def short_pulses(t, wave, level, begin, shortest=SHORTEST_PULSE):
+    """Times of the edges that end a pulse, high or low, shorter than shortest, from begin on."""
+    times, _ = edges(t, wave, level)
+    times = times[times >= begin]
+    return times[1:][np.diff(times) < shortest]
+
+
+def late_falls(clock_falls, falls, latency=LATENCY):
+    """Falls more than latency after the last clock fall before them, or with none before them."""
+    last = np.searchsorted(clock_falls, falls, side="right") - 1
+    return falls[(last < 0) | (falls - clock_falls[np.maximum(last, 0)] > latency)]
+
+
 def high_intervals(t, v, level):
     """(start, stop) of each interval in which v is above level; open ends at the record's ends."""
     times, rising = edges(t, v, level)
@@ -98,17 +111,13 @@ def malformed_phases(data, vdd):
     count = 0
 
     for phase in (PH1, PH2):
-        times, _ = edges(t, data[phase], level)
-        times = times[times >= begin]
-        count += int(np.sum(np.diff(times) < SHORTEST_PULSE))
+        count += short_pulses(t, data[phase], level, begin).size
 
     clock_falls = w.crossings(t, data[CLK], level, rising=False)
     ph1_falls = w.crossings(t, data[PH1], level, rising=False)
     ph1_falls = ph1_falls[ph1_falls >= begin]
     ph1_edges, _ = edges(t, data[PH1], level)
-    last = np.searchsorted(clock_falls, ph1_falls, side="right") - 1
-    late = (last < 0) | (ph1_falls - clock_falls[np.maximum(last, 0)] > LATENCY)
-    count += int(np.sum(late))
+    count += late_falls(clock_falls, ph1_falls).size
 
     enabled = high_intervals(t, data[EN], level)
     for rise, fall in high_intervals(t, data[TRIP], level):

@@ -17,6 +17,7 @@ import numpy as np
 
 from . import waves as w
 from .noise import CORNERS, corner_header
+from .post import late_falls, short_pulses
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,20 +97,14 @@ def faults(data, vdd, kind, begin):
     found = []
 
     for name, wave in (("ph1", ph1), ("ph2", ph2)):
-        rises = w.crossings(t, wave, level, rising=True)
-        falls = w.crossings(t, wave, level, rising=False)
-        times = np.sort(np.concatenate((rises, falls)))
-        times = times[times >= begin]
-        for stamp in times[1:][np.diff(times) < SHORTEST_PULSE]:
+        for stamp in short_pulses(t, wave, level, begin, SHORTEST_PULSE):
             found.append((stamp, f"short_{name}"))
 
     clock_falls = w.crossings(t, data["clk"], level, rising=False)
     ph1_falls = w.crossings(t, ph1, level, rising=False)
     ph1_falls = ph1_falls[ph1_falls >= begin]
-    last = np.searchsorted(clock_falls, ph1_falls, side="right") - 1
-    for stamp, index in zip(ph1_falls, last):
-        if index < 0 or stamp - clock_falls[index] > LATENCY:
-            found.append((stamp, "late_fall"))
+    for stamp in late_falls(clock_falls, ph1_falls, LATENCY):
+        found.append((stamp, "late_fall"))
 
     after = t >= begin
     for stamp in intervals(t, after & (ph1 > 0.1 * vdd) & (ph2 > 0.1 * vdd)):
