@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCKS := clkgen_block divider_block comp_block comp_enable mux_block
 
-.PHONY: all sim test deps blocks crossings noise model-sweeps clkgen-sweep clean
+.PHONY: all sim test deps blocks crossings noise model-sweeps clkgen-sweep mismatch-steps clean
 
 # pump core layout; Magic exits 0 on a script error, so a missing GDS is the failure
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -47,7 +47,8 @@ blocks: all
 
 # Corner crossings outside CI, each with the comparator's and clock driver's res_xhigh_po
 # scaled as the silicon's temperature coefficient would move it (corner:scale)
-CROSSINGS := ff_cold_low:1.00 ss_cold_high:1.36 ff_hot_1v62:1.00 ff_hot_low:0.74 ss_cold_1v98:1.00
+CROSSINGS := ff_cold_low:1.00 ss_cold_high:1.36 ff_hot_1v62:1.00 ff_hot_low:0.74 ss_cold_1v98:1.00 \
+	sf_hot_1v62:1.00 fs_cold_1v98:1.00
 
 crossings: all deps
 	@for entry in $(CROSSINGS); do corner=$${entry%%:*}; scale=$${entry##*:}; \
@@ -64,6 +65,22 @@ crossings: all deps
 # outside CI (doc/runs.rst)
 clkgen-sweep: deps
 	$(PYTHON) -m gielift.sweep --step 0.5n --out build/clkgen_sweep
+
+# The regulation bench's mismatch set at 1 uA at three corners, at its own 20 ns step limit and
+# at 1 ns, outside CI (doc/runs.rst). --at step_limit also sets the slow-clock row's limit, and
+# that row misses at 20 ns, so a missed row is printed and the runs go on.
+MISMATCH_CORNERS := tt ss_cold ff_hot
+MISMATCH_STEPS := 2e-08 1e-09
+
+mismatch-steps: all deps
+	@mkdir -p build/mismatch
+	@for corner in $(MISMATCH_CORNERS); do for step in $(MISMATCH_STEPS); do \
+		echo "mismatch $$corner, step limit $$step"; \
+		signoff sim signoff/gielift.toml regulation --corner $$corner --samples 16 --at iload=1e-6 \
+			--at step_limit=$$step -j 3 --out build/mismatch/$${corner}_$$step \
+			> build/mismatch/$${corner}_$$step.log 2>&1 || echo "signoff sim exited with $$?"; \
+		grep -E '^(regulation|row .*(missed|not measured))' build/mismatch/$${corner}_$$step.log; \
+		done; done
 
 # Model sweeps outside CI: the model bench at tt fits the model, then the fit runs VHV and
 # efficiency against load (0 to 10 uA) and start-up against supply; plots into doc/

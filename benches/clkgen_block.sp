@@ -23,8 +23,8 @@ cph1 ph1 0 30p
 cph2 ph2 0 20p
 cph1b ph1b 0 0.3p
 
-* both latches hold a one, so the clock runs from the first edge
-.ic v(xdut.run_latch)={vdd} v(xdut.en_latch)={vdd}
+* every latch holds a one, so the clock runs from the first edge
+.ic v(xdut.run_store)=0 v(xdut.en_first)={vdd} v(xdut.en_second)={vdd} v(xdut.en_store3)=0
 
 .control
 set num_threads=1

@@ -6,8 +6,9 @@ Gielift clock generator alone: RUN or EN edges swept across the CLK fall
 .option num_threads=1
 
 * swept: 1 RUN falls, 2 RUN rises, 3 EN falls, 4 EN rises. Point k puts the swept edge at
-* first + k*increment after the CLK fall at 1.6 + 3k us and takes it back 250 ns after the
-* next CLK fall, so the clock parks or runs for one whole period before the next point. The
+* first + k*increment after the CLK fall at 1.6 + spacing*k us and takes it back 250 ns after
+* the next CLK fall (a rising EN after the one after, since the driver admits EN one period
+* later than RUN), so the clock parks or runs for one whole period before the next point. The
 * other input stays high.
 .param swept=1
 .param first=-20n
@@ -16,12 +17,13 @@ Gielift clock generator alone: RUN or EN edges swept across the CLK fall
 .param step_limit=0.5n
 * 100.3 ns keeps the ramp's corners off the CLK source's
 .param ramp=100.3n
-.csparam stop_time={1.2u + points*(3u + increment)}
+.param spacing={swept >= 3 ? 4u : 3u}
+.csparam stop_time={1.2u + points*(spacing + increment)}
 .csparam step={step_limit}
 
-.param repeat={3u + increment}
+.param repeat={spacing + increment}
 .param delay={1.6u + first - ramp/2}
-.param width={1u + 250n - first}
+.param width={(swept == 4 ? 2u : 1u) + 250n - first}
 .param rises={swept == 2 || swept == 4 ? 1 : 0}
 .param on_run={swept <= 2 ? 1 : 0}
 .param on_en={1 - on_run}
@@ -60,7 +62,7 @@ cph2 ph2 0 20p
 cph1b ph1b 0 0.3p
 
 * the retiming latches start in the state of their inputs, so the clock runs or is parked
-.ic v(xdut.run_latch)={run_start} v(xdut.en_latch)={en_start}
+.ic v(xdut.run_store)={vdd-run_start} v(xdut.en_first)={en_start} v(xdut.en_second)={en_start} v(xdut.en_store3)={vdd-en_start}
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ ctrip trip 0 10f
 .ic v(vhv)={precharge} v(xdut.xpump.n1)={vdd+0.75} v(xdut.xpump.n2)={vdd+0.75}
 + v(xdut.xpump.n3)={vdd+2.3} v(xdut.xpump.n4)={vdd+2.3} v(xdut.xpump.n5)={precharge+0.6}
 + v(xdut.tap)={precharge/5} v(atest)=1.0
-+ v(xdut.xclkgen.en_latch)=0
++ v(xdut.xclkgen.en_store3)={vdd}
 
 .control
 set num_threads=1

@@ -4,6 +4,9 @@ Gielift start-up: every node at 0 V, the supply ramps, EN rises, 1 uA
 .param test_with_en=0
 .param photocurrent=1u
 .param step_limit=20n
+.param window_step=0.4n
+.param window_start=5.9u
+.param window=2.3u
 .csparam step={step_limit}
 
 xdut vdd 0 clk en vref test_en vhv atest trip gielift
@@ -26,6 +29,15 @@ bpd vhv 0 i={photocurrent}*(1-exp(-max(v(vhv),-0.2)/0.026))
 catest atest 0 10p
 ratest atest 0 1G
 ctrip trip 0 10f
+
+* Small steps over the first clock edges after EN, where the gate stress peaks. ngspice has one
+* step limit for the whole run, so breakpoints every window_step hold the steps below it there.
+* The window runs from 0.1 us before the CLK fall at 6 us to 1.2 us after the one at 7 us, so it
+* covers the start of the clock whether the clock driver admits EN one period later or not.
+.param window_pulses={floor(window/(4*window_step)+0.5)}
+vfirst first 0 pulse(0 1 {window_start} {window_step} {window_step} {window_step} {4*window_step}
++ {window_pulses})
+rfirst first 0 1k
 
 .control
 set num_threads=1

@@ -48,8 +48,8 @@ Pins
      - 1 MHz clock, fed through 50 Ohm with edges up to 30 ns and 45 to 55% duty
    * - EN
      - input
-     - high runs the pump; low parks the clock with PH1 high, holds TRIP low and lets VHV
-       discharge through its load
+     - high runs the pump from the second CLK fall after its rise; low parks the clock with PH1
+       high, holds TRIP low and lets VHV discharge through its load
    * - VREF
      - input
      - 1.0 V reference; VHV regulates at 5 VREF
@@ -342,7 +342,9 @@ Operating modes
        the mux holds ATEST at VSS. VHV discharges through the divider (about 0.25 uA at 5 V) and the photodiode.
    * - Start-up
      - EN rises
-     - The clock runs from the next CLK fall. The pump raises VHV by about 12 pC a period until
+     - The clock runs from the second CLK fall after EN's rise, so the comparator has decided
+       before the first kick, and a short disable from a regulated VHV starts no burst. The pump
+       raises VHV by about 12 pC a period until
        the tap passes the comparator's upper threshold, 42.5 to 71.5 us after enable at 1 uA.
        TRIP's first rise comes at 5.06 to 5.11 V.
    * - Regulation

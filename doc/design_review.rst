@@ -268,3 +268,63 @@ every TRIP and EN edge against the clock, and restarts from the same state at sm
      - The start-up bench skips the operating point (``uic``). Every source is at 0 V at time
        zero, which is the real power-up state.
      - Rows ``startup``, ``startup_trip`` and ``gate_startup`` at every corner.
+
+Findings of the review of the sound-run revision
+------------------------------------------------
+
+The sound-run revision was read again and run against cases its benches did not hold: short
+disables, re-enables from 1 to 4.5 V, the mismatch set at ff_hot and ss_cold, and cold crossings
+at every process. The rows below are those that the present revision answers, under the review's
+own numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Regulated and parked at tt and 1 uA, EN low for 300 ns and back 85 ns before a CLK fall
+       held TRIP low for 562 ns, the comparator's enable delay included, while RUN was high. Both
+       retiming latches took the same CLK-high window, PH1 fell at the next CLK fall and the kick
+       took VHV from 5.083 to 5.149 V. A re-enable from 5.127 V with EN 100 ns before a CLK fall
+       let a burst through in the same way.
+     - moderate
+     - EN passes three latches, open while CLK is high, low and high again, each driving the next
+       through a buffer, so the clock starts at the second CLK fall after EN rises and the RUN
+       latch holds TRIP as it was close to a whole period after the enable. EN low still parks
+       the clock as soon as before.
+     - Rows ``reenable_first_decision`` (bursts before TRIP's first rise after a 300 ns disable
+       from a regulated VHV, EN back 85 ns before a CLK fall, 0 at every corner) and
+       ``phases_short_disable``, and the clock driver's edge sweep, whose EN points fail on a
+       burst at the first CLK fall after EN rises (``early_start``).
+   * - 20
+     - The whole-circuit phase count looked only at 50% crossings of PH1 and PH2, so overlapping
+       phases, PH1B outside PH1 and pulses that never reach half the supply went uncounted.
+     - moderate
+     - One function, ``phase_faults`` in ``gielift/post.py``, counts short pulses, runts, overlap,
+       PH1B outside PH1, late PH1 falls and the TRIP checks. Every whole-circuit bench and the
+       clock driver's sweep call it.
+     - Every ``phases_*`` row, and a unit test of each kind on a short synthetic record
+       (``tests/test_post.py``).
+   * - 21
+     - The start-up and test-mode rows read the gate stress at the 20 ns step (3.86 V against
+       3.99 V at 1 ns, tt start-up).
+     - minor
+     - Both benches place breakpoints every 0.4 ns over the first clock edges after each enable,
+       as the re-enable bench does.
+     - Rows ``gate_startup`` and ``gate_testmode`` at every corner, and the 20 ns against 1 ns
+       comparison in ``doc/runs.rst``.
+   * - 22
+     - At the 20 ns step the RUN latch flipped inside one step in one of 16 mismatch samples at
+       ff_hot and at ss_cold, through a floating stack node, and cut PH2 to 23 and 313 ns. Every
+       tt sample was clean, and CI ran the mismatch set at tt only.
+     - serious
+     - Every retiming latch is a static transmission-gate latch, so no node floats whatever the
+       clock.
+     - The mismatch set at 20 ns and 1 ns at tt, ss_cold and ff_hot (``make mismatch-steps``,
+       ``doc/runs.rst``), and the rows ``phases_regulation`` at every corner and
+       ``phases_mismatch`` at tt.

@@ -100,6 +100,62 @@ Phases cut by a retiming latch that flipped inside one step
    stayed at 0 V, and PH1 made a 6.5 ns low pulse. The same case at 1 ns is clean, and the
    slow-clock rows keep their 2 ns limit.
 
+The RUN latch flipped inside one 20 ns step at ff_hot and ss_cold
+   The regulation bench over the 16 mismatch samples at 1 uA and a 20 ns step limit cut phases
+   in one sample at ff_hot (14) and one at ss_cold (9), while every tt sample was clean. At
+   ff_hot, in the step in which TRIP fell, the floating middle node of one of the RUN latch's
+   write stacks went from -0.05 to 1.36 V, and in the next 14.3 ns step the latch went over with
+   both stacks off. PH1 fell 461 ns after the CLK fall, PH2 was cut to 23 ns and 1142.5 mV stayed
+   across switch 5. At ss_cold the floating node read 2.71 V on a 1.62 V supply. Both samples
+   were clean at 2 ns and 1 ns, and the driver alone was clean in its edge sweep, so the solver
+   and the latch did this together. A latch with a node that floats can be moved by an input edge
+   inside one long step, and the step control does not see it.
+
+   Every retiming latch is now a static transmission-gate latch. Its storage node is driven
+   through the input gate while the latch is open and through the feedback gate while it is
+   closed, and every other node is an inverter or gate output, so no node floats whatever the
+   clock. The 5 x 5 um MIM stays on each storage node. The mismatch comparison at 20 ns and 1 ns
+   at tt, ss_cold and ff_hot is in ``doc/runs.rst``.
+
+A short disable let one burst through before the comparator decided
+   At tt and 1 uA, regulated and parked, EN low for 300 ns and back 85 ns before a CLK fall held
+   TRIP low for 562 ns, since TRIP is low while EN is and for the comparator's enable delay
+   after it. RUN was high through that CLK-high window and both latches took it, so PH1 fell at
+   22.019 us, and the kick took VHV from 5.088 to 5.149 V (the re-enable bench's new short-disable
+   case, run on the previous driver). The driver now admits EN one CLK period later: three
+   latches in a row, open while CLK is high, low and high again, pass EN to the gate, so the clock
+   starts at the second CLK fall after EN rises. The RUN latch then holds TRIP as it was close to
+   a whole period after EN's rise, well after the comparator's first decision. EN low clears the
+   first two latches at once, and the third follows in the next CLK-high window, so a disable
+   parks the clock as soon as before. The same case now starts no burst, and VHV peaks at 5.089 V. Start-up takes one
+   period longer, and the production test's count is one higher.
+
+An EN latch lost its state as the next one opened
+   In the first version of the three EN latches, each latch's own loop node drove the next
+   latch's input gate. In mismatch sample 2 at tt (1 uA, 20 ns) the clock never started: as the
+   second latch opened, 13 ns after a CLK fall, its 58 fF storage MIM at 0 V pulled the first
+   latch's output from 1.80 to 0.03 V within one 3 ns step, the first latch's feedback inverter
+   turned over, and the closed first latch took the cleared state. This happened at every CLK
+   fall, so EN never reached the gate and VHV fell from 4.95 to 3.88 V over the run. The phase
+   count did not see it, since TRIP never rose. Each latch now drives the next through an
+   inverter of its own, and the first latch takes EN through an inverter apart from the one that
+   drives the clears, so no storage MIM shares its charge with a loop node. The same mismatch
+   set then ran clean, and the phase count now also fails a clock that stays parked while EN is
+   high and TRIP is low.
+
+``.ic`` on a latch output left the latch in either state
+   The first whole-circuit run of the new driver started with the clock running and a PH1 fall
+   4 ns into the run. The benches' ``.ic`` named the EN latch's output inverter, which lies
+   outside the latch's loop, so the operating point kept whichever state Newton found. The
+   ``.ic`` is now on the storage nodes.
+
+The short-disable case started from a discharged VHV
+   The first version of the case found its disable time by stopping at TRIP high after the
+   settling time, which caught a TRIP that had risen long before. VHV had then fallen to 5.020 V,
+   below the comparator's upper threshold, and the comparator's first decision was to pump, so the
+   count read one burst that the loop needed. The case now waits for TRIP to fall and rise
+   again, and disables a period after that rise, from 5.089 V at tt.
+
 Pump core
 ---------
 

@@ -63,15 +63,28 @@ sign-off run cover the divider and comparator together at VHV.
 Whole circuit at the crossings
 ------------------------------
 
-``make crossings`` runs the regulation bench (0 and 1 uA, and the slow-clock case) and the start-up
-bench (with TEST_EN low and rising with EN) at four crossings, through ``crossings/gielift.toml``,
-which adds those corners to the sign-off configuration. The kit's res_xhigh_po has no temperature
-coefficient in ngspice, so the comparator's bias resistor (and any res_xhigh_po of the clock
-driver, of which there is none now) is scaled where the silicon's coefficient would move it: 1.36
-times nominal for high passives at -40 C and 0.74 times for low passives at 85 C. The pump core is
-extracted and the other blocks are schematics. Every row was met at every crossing. The
-efficiency stretch row, which the specification states at the typical corner only, read 19.7% at
-ff, 85 C with low passives.
+``make crossings`` runs the regulation bench (0 and 1 uA, and the slow-clock case), the start-up
+bench (with TEST_EN low and rising with EN) and the re-enable bench (from about 2 V and 4 V with
+TEST_EN low and rising with EN, and the 300 ns disable from a regulated VHV) at seven crossings,
+through ``crossings/gielift.toml``, which adds those corners to the sign-off configuration. The
+kit's res_xhigh_po has no temperature coefficient in ngspice, so the comparator's bias resistor
+is scaled where the silicon's coefficient would move it: 1.36 times nominal for high passives at
+-40 C and 0.74 times for low passives at 85 C. Where the passive corner and the temperature pull
+opposite ways the two are taken to cancel. The pump core is extracted and the other blocks are
+schematics.
+
+The figures below are from one run of every crossing on the present revision (static retiming
+latches, EN admitted at the second CLK fall). To use the cores, the seven crossings were run as
+two ``make crossings`` commands at once, the second with ``CROSSINGS="fs_cold_1v98:1.00
+sf_hot_1v62:1.00 ss_cold_1v98:1.00"``. Both commands held ``ss_cold_1v98`` and ``sf_hot_1v62``
+at first; the first command's copies were stopped and their results are not used, since two runs
+shared one output folder.
+
+Every row was met at every crossing, with no malformed phase and no burst before the
+comparator's first decision after the short disable. The efficiency stretch row, which the
+specification states at the typical corner only, read 18.9% at ff, 85 C with low passives (19.7%
+on the previous revision) and 20.8 to 31.3% at the others. The largest switch drop at the end of
+transfer was 2.58 mV (ss, -40 C, high passives, no load).
 
 .. list-table::
    :header-rows: 1
@@ -82,47 +95,86 @@ ff, 85 C with low passives.
      - Ripple 0 / 1 uA (mV)
      - Start-up (us)
      - First trip, TEST_EN low / with EN (V)
+     - First trip after each re-enable (V)
      - Slow clock mean, ripple
      - Largest gate voltage (V)
      - Supply at 1 uA (uA)
    * - ff, -40 C, low passives, 1.98 V
      - 1.00
-     - 5.020 / 5.008
-     - 99.3 / 103.9
-     - 45.7
-     - 5.078 / 5.078
-     - 5.008 V, 103.9 mV
-     - 4.65 (start-up)
-     - 11.52
+     - 5.016 / 5.004
+     - 94.5 / 98.5
+     - 51.5
+     - 5.059 / 5.059
+     - 5.048 to 5.086
+     - 5.004 V, 98.5 mV
+     - 4.19 (start-up)
+     - 11.86
    * - ss, -40 C, high passives, 1.62 V
      - 1.36
-     - 5.030 / 5.016
-     - 113.7 / 110.2
-     - 70.5
-     - 5.059 / 5.059
-     - 5.016 V, 110.4 mV
-     - 4.05 (start-up)
-     - 9.55
+     - 5.028 / 5.013
+     - 108.6 / 106.1
+     - 75.5
+     - 5.035 / 5.035
+     - 5.061 to 5.069
+     - 5.015 V, 106.5 mV
+     - 3.46 (re-enable)
+     - 9.88
    * - ff, 85 C, high passives, 1.62 V
      - 1.00
-     - 5.028 / 5.014
-     - 123.6 / 119.2
-     - 58.6
-     - 5.084 / 5.084
-     - 5.010 V, 118.1 mV
-     - 3.75 (start-up)
-     - 10.10
+     - 5.025 / 5.011
+     - 120.0 / 109.0
+     - 63.6
+     - 5.075 / 5.075
+     - 5.056 to 5.085
+     - 5.011 V, 115.6 mV
+     - 3.45 (start-up)
+     - 10.46
    * - ff, 85 C, low passives, 1.98 V
      - 0.74
-     - 5.010 / 4.999
-     - 106.1 / 102.5
-     - 41.9
-     - 5.093 / 5.093
-     - 5.001 V, 101.1 mV
-     - 4.50 (start-up)
-     - 12.79
+     - 5.007 / 5.032
+     - 99.8 / 180.5
+     - 46.5
+     - 5.112 / 5.113
+     - 5.088 to 5.102
+     - 5.035 V, 180.1 mV
+     - 4.04 (start-up)
+     - 13.46
+   * - ss, -40 C, low passives, 1.98 V
+     - 1.00
+     - 5.014 / 5.001
+     - 90.3 / 96.0
+     - 52.6
+     - 5.065 / 5.058
+     - 5.048 to 5.089
+     - 5.001 V, 99.0 mV
+     - 4.23 (start-up)
+     - 12.13
+   * - sf, 85 C, high passives, 1.62 V
+     - 1.00
+     - 5.018 / 5.017
+     - 113.0 / 153.7
+     - 68.9
+     - 5.070 / 5.069
+     - 5.076 to 5.080
+     - 5.020 V, 153.4 mV
+     - 3.44 (start-up)
+     - 10.13
+   * - fs, -40 C, low passives, 1.98 V
+     - 1.00
+     - 5.017 / 5.006
+     - 94.4 / 96.6
+     - 49.5
+     - 5.095 / 5.098
+     - 5.052 to 5.066
+     - 5.007 V, 95.1 mV
+     - 4.19 (start-up)
+     - 12.11
 
-The largest switch drop at the end of transfer was 2.85 mV (ss, -40 C, high passives, no load).
+The crossings were last run before the clock driver and the pump core's discharge devices
+changed, at four crossings and with the start-up's gate stress read at the 20 ns step, and the
+largest gate voltage then read 4.65 V at ff, -40 C, low passives, 1.98 V. The present revision,
+with the converged window after each enable, reads 4.19 V there and 4.23 V at ss, -40 C, low
+passives, 1.98 V, the largest of all crossings.
 
 Dead time
 ---------
@@ -736,3 +788,322 @@ Step-limit comparison
    is the one with a converged comparison behind it. The clock driver's sweep at 20 ns still made
    one malformed phase in 2576 points (tt, RUN rising 8 ns after a CLK fall), so the
    malformed-phase rows remain the check on every run.
+
+Static retiming latches and EN one period later
+-----------------------------------------------
+
+In this section "previous" is the clock driver with stack latches written while CLK is high, and
+"present" is ``spice/gielift_clkgen.spice`` as it stands: every retiming latch a static
+transmission-gate latch, and EN passed through three latches (open while CLK is high, low and
+high again, each driving the next through a buffer), so the clock starts at the second CLK fall
+after EN rises. The clock driver runs are of the driver alone (schematic); the whole-circuit runs
+use the extracted pump core and the other blocks as schematics.
+
+Clock driver alone
+   ``benches/clkgen_block.sp`` at tt, previous / present: dead time 16.9 / 17.0 ns and 17.0 /
+   17.0 ns, PH1B lead and lag inside PH1 4.80 / 4.79 ns and 4.38 / 4.37 ns, PH1 fall after the CLK
+   fall 19.4 / 19.4 ns, supply charge per period less the load 3.36 / 3.41 pC, parked current
+   0.31 / 0.32 uA. The latches changed nothing that the phases show. Only the restart after EN
+   moved, by one period.
+
+Edge sweep of the clock driver
+   ``python3 -m gielift.sweep --step 0.5n`` (``make clkgen-sweep``), as described above, with two
+   changes. The EN points are four periods apart and a rising EN is held for two periods, since
+   the driver admits EN one period later. A rising EN now also fails on a PH1 fall less than 900 ns
+   after it (``early_start``), and on no PH1 fall by 60 ns after the second CLK fall that comes
+   more than 100 ns after it (``no_start``). The phase checks are ``phase_faults`` of
+   ``gielift/post.py``, the same as in every whole-circuit bench. Present driver, 0.5 ns:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Edge kind
+        - tt
+        - ss_cold
+        - ff_hot
+        - PH1 fall after the CLK fall (ns)
+      * - RUN falling, RUN rising
+        - 0, 0
+        - 0, 0
+        - 0, 0
+        - 18.8 to 19.4, 27.4 to 27.7, 14.6 to 14.9
+      * - EN falling, EN rising
+        - 0, 0
+        - 0, 0
+        - 0, 0
+        - 18.7 to 19.2, 27.4 to 27.7, 14.6 to 14.9
+
+   Each cell counts malformed phases over 161 points. The runs took 514 to 871 s of CPU each. The
+   first sweep of EN rising at ss_cold, with ``early_start`` taken as a PH1 fall by the first CLK
+   fall after the edge, counted one at an EN edge 0.01 ns after the CLK fall. The driver takes
+   such an edge at that fall, since its sample window closes a few ns after the CLK pin falls, and
+   starts the clock a whole period after the edge, so the check was changed to the 900 ns above
+   and that kind rerun. The other tt and ss_cold kinds ran with the earlier form of the check,
+   which is stricter. ss_hot was not swept on this revision, and no sweep was made at 20 ns.
+
+Mismatch set at three corners
+   The regulation bench at 1 uA over the 16 mismatch samples and the nominal sample, at the
+   bench's own 20 ns step limit and at 1 ns, at tt, ss_cold and ff_hot (``make mismatch-steps``,
+   figures from each run folder's ``post.log``). Present driver:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Malformed phases, 20 / 1 ns
+        - Largest mean difference (mV)
+        - Largest ripple difference (mV)
+        - Largest switch drop, 20 / 1 ns (mV)
+        - Mean VHV over the samples, 20 ns (V)
+      * - tt
+        - 0 / 0
+        - 1.7 (sample 9)
+        - 7.7 (sample 3)
+        - 1.22 / 1.17
+        - 4.9708 to 5.0564
+      * - ss_cold
+        - 0 / 0
+        - 4.0 (sample 15)
+        - 31.0 (sample 4)
+        - 1.29 / 1.16
+        - 4.9628 to 5.0407
+      * - ff_hot
+        - 0 / 0
+        - 1.5 (sample 14)
+        - 9.4 (sample 12)
+        - 1.23 / 1.18
+        - 4.9854 to 5.0776
+
+   Per sample, mean VHV (V) and largest switch drop (mV) at 20 ns / 1 ns. No run of the 51 at
+   either limit counted a malformed phase.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - tt mean
+        - tt drop
+        - ss_cold mean
+        - ss_cold drop
+        - ff_hot mean
+        - ff_hot drop
+      * - nominal
+        - 5.0253 / 5.0264
+        - 0.79 / 1.15
+        - 5.0071 / 5.0084
+        - 1.15 / 1.05
+        - 5.0478 / 5.0473
+        - 1.23 / 1.05
+      * - 1
+        - 5.0190 / 5.0190
+        - 0.82 / 1.17
+        - 5.0075 / 5.0072
+        - 0.92 / 1.06
+        - 5.0029 / 5.0029
+        - 1.18 / 1.05
+      * - 2
+        - 4.9708 / 4.9714
+        - 0.80 / 1.15
+        - 4.9628 / 4.9629
+        - 0.90 / 1.03
+        - 4.9854 / 4.9849
+        - 1.18 / 1.06
+      * - 3
+        - 5.0249 / 5.0244
+        - 0.82 / 1.17
+        - 5.0067 / 5.0054
+        - 0.92 / 1.03
+        - 5.0436 / 5.0434
+        - 0.75 / 1.07
+      * - 4
+        - 4.9822 / 4.9823
+        - 0.78 / 1.02
+        - 4.9774 / 4.9780
+        - 1.22 / 1.07
+        - 4.9919 / 4.9913
+        - 0.73 / 1.18
+      * - 5
+        - 5.0134 / 5.0137
+        - 1.20 / 1.17
+        - 5.0128 / 5.0136
+        - 1.05 / 1.04
+        - 5.0179 / 5.0175
+        - 1.19 / 1.05
+      * - 6
+        - 5.0002 / 5.0011
+        - 1.19 / 1.15
+        - 4.9948 / 4.9959
+        - 1.03 / 1.04
+        - 5.0099 / 5.0097
+        - 1.18 / 1.18
+      * - 7
+        - 5.0320 / 5.0306
+        - 0.82 / 1.08
+        - 5.0157 / 5.0152
+        - 1.03 / 1.16
+        - 5.0566 / 5.0562
+        - 1.17 / 1.04
+      * - 8
+        - 4.9989 / 4.9990
+        - 0.80 / 1.14
+        - 4.9911 / 4.9909
+        - 1.27 / 1.10
+        - 5.0112 / 5.0110
+        - 1.18 / 1.04
+      * - 9
+        - 5.0564 / 5.0547
+        - 1.21 / 1.13
+        - 5.0407 / 5.0396
+        - 1.25 / 1.15
+        - 5.0776 / 5.0773
+        - 0.75 / 1.05
+      * - 10
+        - 5.0057 / 5.0064
+        - 1.18 / 1.13
+        - 5.0099 / 5.0087
+        - 1.25 / 1.04
+        - 5.0167 / 5.0173
+        - 1.16 / 1.03
+      * - 11
+        - 5.0294 / 5.0282
+        - 1.22 / 1.15
+        - 5.0110 / 5.0105
+        - 1.29 / 1.09
+        - 5.0463 / 5.0460
+        - 1.20 / 1.05
+      * - 12
+        - 5.0266 / 5.0259
+        - 1.20 / 1.16
+        - 5.0055 / 5.0069
+        - 0.90 / 1.05
+        - 5.0498 / 5.0509
+        - 1.22 / 1.06
+      * - 13
+        - 5.0199 / 5.0204
+        - 0.79 / 1.16
+        - 5.0012 / 5.0015
+        - 0.91 / 1.14
+        - 5.0432 / 5.0428
+        - 1.17 / 1.16
+      * - 14
+        - 5.0282 / 5.0293
+        - 0.80 / 1.11
+        - 5.0096 / 5.0110
+        - 0.91 / 1.12
+        - 5.0335 / 5.0350
+        - 1.22 / 1.05
+      * - 15
+        - 5.0010 / 4.9996
+        - 1.20 / 1.17
+        - 4.9927 / 4.9967
+        - 0.91 / 1.04
+        - 5.0229 / 5.0226
+        - 1.23 / 1.06
+      * - 16
+        - 4.9893 / 4.9878
+        - 1.18 / 1.16
+        - 4.9824 / 4.9845
+        - 1.24 / 1.06
+        - 5.0096 / 5.0094
+        - 0.75 / 1.06
+
+   At tt and ff_hot the two limits hold the same number of whole limit cycles in every sample and
+   agree within 1.7 mV of mean and 9.4 mV of ripple. At ss_cold five samples (4, 5, 10, 15 and 16)
+   hold one cycle more or less at one limit than at the other, so the burst pattern took another
+   path, and there the means differ by up to 4.0 mV (sample 15) and the ripple by up to 31.0 mV
+   (sample 4, 59.9 against 90.9 mV). Samples 4 and 15 were also rerun from their run folders'
+   decks at 2 ns and 0.5 ns. Sample 4 read 4.9774, 4.9760, 4.9780 and 4.9759 V at 20, 2, 1 and
+   0.5 ns over 14, 15, 15 and 16 cycles, and sample 15 read 4.9927, 4.9927, 4.9967 and 4.9986 V
+   over 6, 6, 5 and 4 cycles. The cycle count moves with the step with no trend toward the smaller
+   steps, and the mean stays within 6 mV, so we read these as the loop's burst sequence following
+   another path and not as an error of the 20 ns step. No malformed phase was counted at any
+   step. Every figure of the 51 runs lies far inside its
+   row. With the previous driver ff_hot sample 14 and ss_cold sample 9 made three malformed phases
+   each at 20 ns. The draws of the present set differ from those, since the driver has more
+   devices, so the samples are not the same circuits by number.
+
+   The slow-clock case (30 ns CLK edges, 45% duty) at 20 ns made 14 / 1 / 8 malformed phases (tt,
+   ss_cold, ff_hot), and none at 1 ns. A 20 ns step across a slow CLK edge still flips a latch, as
+   with every latch tried before, so the slow-clock rows keep their 2 ns limit.
+
+CPU per simulated microsecond
+   The nominal sample's deck of each 20 ns run folder, rerun under ``/usr/bin/time`` (user plus
+   system CPU, 100 us simulated), with 11 to 13 other simulations running on the 8-core machine:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - tt (s per us)
+        - ss_cold (s per us)
+        - Mean VHV at tt, against 1 ns (V)
+      * - 20 ns
+        - 0.48
+        - 0.50
+        - 5.0253 / 5.0264
+      * - 20 ns with ``.option trtol=1``
+        - 0.93
+        - 1.05
+        - 5.0258 / 5.0264
+      * - 1 ns
+        - 2.20
+        - 2.29
+        -
+
+   ``.option trtol=1``, which ngspice takes by itself once a deck holds an XSPICE device, about
+   doubles the CPU of a 20 ns run and moves the mean by 0.5 mV at tt and 2.0 mV at ss_cold, with
+   no malformed phase either way. Its largest gate voltage read 3.543 V at tt against 3.680 V
+   without it and 3.693 V at 1 ns, so a bench that gains an XSPICE device must be compared again
+   before its gate figures are trusted. The ff_hot decks were not rerun for CPU.
+
+Short disable from a regulated VHV
+   The re-enable bench's short-disable case (``--at short_disable=1``): regulating at 1 uA, EN low
+   for 300 ns from 385 ns before the first CLK fall a period or more after a TRIP rise, so EN comes
+   back 85 ns before that fall. At tt the previous driver let one burst through: TRIP was low for
+   562.3 ns, PH1 fell at 22.019 us and the kick took VHV from 5.088 to 5.149 V. The present driver
+   starts no burst, and VHV peaks at 5.089 V. Present driver, bursts started before TRIP's first
+   rise after the enable, at the bench's 20 ns step (CI sign-off) and at 1 ns:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Bursts before the first decision, 20 / 1 ns
+        - VHV at the re-enable, 1 ns (V)
+        - VHV at TRIP's first rise after it, 1 ns (V)
+        - Malformed phases, 20 / 1 ns
+      * - tt
+        - SHORT20_tt / 0
+        - 5.089
+        - 5.087
+        - SHORTM_tt / 0
+      * - ss_cold
+        - SHORT20_ss_cold / 0
+        - 5.043
+        - 5.058
+        - SHORTM_ss_cold / 0
+      * - ss_hot
+        - SHORT20_ss_hot / 0
+        - 5.051
+        - 5.077
+        - SHORTM_ss_hot / 0
+      * - ff_hot
+        - SHORT20_ff_hot / 0
+        - 5.130
+        - 5.128
+        - SHORTM_ff_hot / 0
+
+   At every corner VHV was above the comparator's upper threshold at the re-enable, so its first
+   decision was a trip. The row ``reenable_first_decision`` counts PH1 falls between EN's rise and
+   that trip. A disable from a VHV below the threshold would make the first decision "pump", and
+   the row would then count a burst that the loop needs, so the case disables a period after a
+   TRIP rise.
+
+Gate stress windows in the start-up and test-mode benches
+   Both benches now place breakpoints every 0.4 ns over the first clock edges after each enable
+   (the start-up from 5.9 to 8.2 us, which covers a start at the CLK fall at 6 us or 7 us; the test
+   mode from 3.9 to 5.1 us and from 29.9 to 31.1 us, after EN and after TEST_EN). At tt, present
+   driver, 20 ns with the windows against 1 ns: start-up 3.855 / 3.855 V, peak at 7.5175 us on
+   the first PH1 rise after the clock starts; test mode 3.680 / 3.693 V, where the 1 ns peak lies
+   at 184.5 us in an ordinary burst, outside the windows. So the test mode's largest gate voltage
+   at 20 ns can read 13 mV low, against 1.3 V of margin to the row's 5 V.

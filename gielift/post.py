@@ -16,7 +16,8 @@ from .raw import read_raw
 
 PERIOD = 1e-6
 PUMP = "gielift_pump"
-PH1, PH2, EN, TRIP, CLK = "xdut.ph1", "xdut.ph2", "en", "trip", "clk"
+PH1, PH2, PH1B = "xdut.ph1", "xdut.ph2", "xdut.ph1b"
+EN, TRIP, CLK = "en", "trip", "clk"
 NODES = ["vdd"] + [f"xdut.xpump.n{k}" for k in range(1, 6)]
 SETTLE = 20e-6
 TARGET = (4.8, 5.2)
@@ -95,45 +96,119 @@ def high_intervals(t, v, level):
     return list(zip(starts, stops))
 
 
-def malformed_phases(data, vdd):
-    """Count of phase faults once VDD is within 10% of its level.
+def runs_of(t, condition):
+    """Start times of each run of samples where condition holds."""
+    starts = np.nonzero(condition[1:] & ~condition[:-1])[0] + 1
+    if condition[0]:
+        starts = np.concatenate(([0], starts))
+    return t[starts]
 
-    A fault is a PH1 or PH2 pulse (high or low) shorter than SHORTEST_PULSE, a PH1 fall more than
-    LATENCY after the last CLK fall, a PH1 edge more than a period plus LATENCY after TRIP rose
-    while TRIP is still high, and a clock still parked two periods after TRIP fell with EN high.
+
+def runts(t, wave, vdd, begin):
+    """Start times of the pulses that leave a rail by more than 10% of VDD and turn back before
+    reaching half of it: a rise from low that stays under 50%, or a dip from high that stays over.
+
+    Pulses cut by begin or by the record's end are not judged.
     """
+    found = []
+    for away, inside in ((wave > 0.1 * vdd, lambda v: np.max(v) < 0.5 * vdd),
+                         (wave < 0.9 * vdd, lambda v: np.min(v) > 0.5 * vdd)):
+        index = np.nonzero(np.diff(away.astype(np.int8)))[0] + 1
+        bounds = np.concatenate(([0], index, [t.size]))
+        for first, stop in zip(bounds[:-1], bounds[1:]):
+            if not away[first] or first == 0 or stop == t.size or t[first] < begin:
+                continue
+            if inside(wave[first:stop]):
+                found.append(t[first])
+    return sorted(found)
+
+
+def phase_faults(data, vdd, begin, names=None, latency=LATENCY, shortest=SHORTEST_PULSE):
+    """Every malformed phase from begin on, as (time, kind), sorted by time.
+
+    The kinds:
+      short_ph1, short_ph2   a pulse, high or low, shorter than shortest between 50% crossings
+      runt_ph1, runt_ph2     a pulse that leaves a rail by 10% of VDD and never reaches 50%
+      overlap                PH1 and PH2 both above 10% of VDD at one sample
+      ph1b_outside           PH1B low (active) while PH1 is below 50%
+      late_fall              a PH1 fall more than latency after the last CLK fall, or with none
+      running                a PH1 edge more than a period plus latency after TRIP rose, with
+                             TRIP still high
+      parked                 the clock parked while EN is high and TRIP low (stalls)
+    names maps ph1, ph2, ph1b, clk, trip and en to the record's wave names; the TRIP kinds are
+    looked for only when trip and en are named.
+    """
+    names = names or {"ph1": PH1, "ph2": PH2, "ph1b": PH1B, "clk": CLK, "trip": TRIP, "en": EN}
     t = data["time"]
+    ph1, ph2, ph1b = (data[names[key]] for key in ("ph1", "ph2", "ph1b"))
     level = 0.5 * vdd
-    in_range = t[data["vdd"] >= 0.9 * vdd]
+    found = []
+
+    for key, wave in (("ph1", ph1), ("ph2", ph2)):
+        found += [(stamp, f"short_{key}") for stamp in short_pulses(t, wave, level, begin, shortest)]
+        found += [(stamp, f"runt_{key}") for stamp in runts(t, wave, vdd, begin)]
+
+    after = t >= begin
+    found += [(stamp, "overlap")
+              for stamp in runs_of(t, after & (ph1 > 0.1 * vdd) & (ph2 > 0.1 * vdd))]
+    found += [(stamp, "ph1b_outside")
+              for stamp in runs_of(t, after & (ph1b < level) & (ph1 < level))]
+
+    clock_falls = w.crossings(t, data[names["clk"]], level, rising=False)
+    ph1_falls = w.crossings(t, ph1, level, rising=False)
+    ph1_falls = ph1_falls[ph1_falls >= begin]
+    found += [(stamp, "late_fall") for stamp in late_falls(clock_falls, ph1_falls, latency)]
+
+    if names.get("trip") and names.get("en"):
+        ph1_edges, _ = edges(t, ph1, level)
+        for rise, fall in high_intervals(t, data[names["trip"]], level):
+            if fall < begin:
+                continue
+            inside = (ph1_edges > max(rise, begin) + PERIOD + latency) & (ph1_edges < fall)
+            found += [(stamp, "running") for stamp in ph1_edges[inside]]
+        found += [(stamp, "parked") for stamp in stalls(t, data[names["en"]], data[names["trip"]],
+                                                        ph1_falls, level, begin, latency)]
+    return sorted(found, key=lambda item: item[0])
+
+
+def stalls(t, en, trip, ph1_falls, level, begin, latency=LATENCY):
+    """Start times of the gaps in which the clock stays parked while EN is high and TRIP low.
+
+    The first PH1 fall is due two periods plus latency after EN rises or TRIP falls (the clock
+    driver admits EN at the second CLK fall), and each next one a period plus latency after the
+    last. A gap counts only if its deadline falls inside the interval; an interval that is open
+    at the record's start is not judged.
+    """
+    demand = (en >= level) & (trip < level)
+    found = []
+    for start in runs_of(t, demand):
+        if start == t[0]:
+            continue
+        after = np.nonzero(~demand & (t > start))[0]
+        stop = t[after[0]] if after.size else t[-1]
+        last, allowance = max(start, begin), 2 * PERIOD + latency
+        for fall in list(ph1_falls[(ph1_falls > last) & (ph1_falls <= stop)]) + [None]:
+            deadline = last + allowance
+            if deadline >= stop:
+                break
+            if fall is None or fall > deadline:
+                found.append(last)
+                break
+            last, allowance = fall, PERIOD + latency
+    return found
+
+
+def supply_up(data, vdd):
+    """First instant at which VDD is within 10% of its level."""
+    in_range = data["time"][data["vdd"] >= 0.9 * vdd]
     if in_range.size == 0:
         raise w.MeasureError("VDD never reaches 90% of its level")
-    begin = in_range[0]
-    count = 0
+    return in_range[0]
 
-    for phase in (PH1, PH2):
-        count += short_pulses(t, data[phase], level, begin).size
 
-    clock_falls = w.crossings(t, data[CLK], level, rising=False)
-    ph1_falls = w.crossings(t, data[PH1], level, rising=False)
-    ph1_falls = ph1_falls[ph1_falls >= begin]
-    ph1_edges, _ = edges(t, data[PH1], level)
-    count += late_falls(clock_falls, ph1_falls).size
-
-    enabled = high_intervals(t, data[EN], level)
-    for rise, fall in high_intervals(t, data[TRIP], level):
-        if fall < begin:
-            continue
-        inside = (ph1_edges > max(rise, begin) + PERIOD + LATENCY) & (ph1_edges < fall)
-        count += int(np.sum(inside))
-        # TRIP's fall at the end of the record, or with EN, starts no burst
-        deadline = fall + 2 * PERIOD
-        if fall >= t[-1] or deadline > t[-1]:
-            continue
-        if not any(start <= fall and deadline <= stop for start, stop in enabled):
-            continue
-        if not np.any((ph1_falls > fall) & (ph1_falls <= deadline)):
-            count += 1
-    return count
+def malformed_phases(data, vdd):
+    """Count of phase faults (phase_faults) once VDD is within 10% of its level."""
+    return len(phase_faults(data, vdd, supply_up(data, vdd)))
 
 
 def netlist_text(directory):
@@ -245,6 +320,21 @@ def loadstep(data, directory, vdd):
     }
 
 
+def kicks_before_trip(data, vdd):
+    """PH1 falls (burst starts) after the last EN rise and before TRIP's first rise after it.
+
+    From a regulated VHV that first rise is the comparator's first decision after the enable.
+    """
+    t = data["time"]
+    level = 0.5 * vdd
+    enable = w.crossings(t, data[EN], level, rising=True)
+    if enable.size == 0:
+        raise w.MeasureError("EN never rises")
+    decision = w.first_crossing(t, data[TRIP], level, after=enable[-1])
+    falls = w.crossings(t, data[PH1], level, rising=False)
+    return int(np.sum((falls > enable[-1]) & (falls < decision)))
+
+
 def reenable(data, directory, vdd):
     """Stress over a first enable, a disable and a re-enable, and VHV at each enable's first trip."""
     t = data["time"]
@@ -256,6 +346,7 @@ def reenable(data, directory, vdd):
         "gate_max_v": gate[1],
         "trip_vhv_v": farthest(trip_levels(data, vdd)),
         "vhv_at_enable_v": float(w.sample(t, data["vhv"], enables[-1])),
+        "kicks_before_trip": kicks_before_trip(data, vdd),
         "junction_forward_v": junction[1],
         "malformed_phases": malformed_phases(data, vdd),
     }

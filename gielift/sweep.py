@@ -17,7 +17,7 @@ import numpy as np
 
 from . import waves as w
 from .noise import CORNERS, corner_header
-from .post import late_falls, short_pulses
+from .post import phase_faults
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,6 +26,10 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 KINDS = {"run_fall": (1, "run", False), "run_rise": (2, "run", True),
          "en_fall": (3, "en", False), "en_rise": (4, "en", True)}
+# CLK periods from one point to the next: the driver admits an EN rise one period later than a
+# RUN rise, so the EN points are one period further apart (as the bench's spacing parameter)
+SPACING = {"run": 3, "en": 4}
+PERIOD = 1e-6
 FIRST = -20e-9
 INCREMENT = 0.5e-9
 POINTS = 161
@@ -36,6 +40,7 @@ SHORTEST_PULSE = 400e-9
 LATENCY = 60e-9
 # An edge this long before a CLK fall must be taken at that fall
 SETUP = 100e-9
+NAMES = {"ph1": "ph1", "ph2": "ph2", "ph1b": "ph1b", "clk": "clk"}
 
 
 def spice_number(text):
@@ -81,47 +86,34 @@ def simulate(folder, deck):
     return usage.ru_utime + usage.ru_stime
 
 
-def intervals(t, condition):
-    """Start times of each run of samples where condition holds."""
-    starts = np.nonzero(condition[1:] & ~condition[:-1])[0] + 1
-    if condition[0]:
-        starts = np.concatenate(([0], starts))
-    return t[starts]
-
-
 def faults(data, vdd, kind, begin):
-    """Every malformed phase in the record after begin, as (time, what)."""
+    """Every malformed phase in the record after begin, as (time, what): the phase checks that
+    every whole-circuit bench makes (gielift.post.phase_faults, at this record's LATENCY), and
+    the starts and parks that the swept input asks for."""
     t = data["time"]
-    ph1, ph2, ph1b = data["ph1"], data["ph2"], data["ph1b"]
     level = 0.5 * vdd
-    found = []
-
-    for name, wave in (("ph1", ph1), ("ph2", ph2)):
-        for stamp in short_pulses(t, wave, level, begin, SHORTEST_PULSE):
-            found.append((stamp, f"short_{name}"))
-
+    found = phase_faults(data, vdd, begin, names=NAMES, latency=LATENCY, shortest=SHORTEST_PULSE)
     clock_falls = w.crossings(t, data["clk"], level, rising=False)
-    ph1_falls = w.crossings(t, ph1, level, rising=False)
+    ph1_falls = w.crossings(t, data["ph1"], level, rising=False)
     ph1_falls = ph1_falls[ph1_falls >= begin]
-    for stamp in late_falls(clock_falls, ph1_falls, LATENCY):
-        found.append((stamp, "late_fall"))
 
-    after = t >= begin
-    for stamp in intervals(t, after & (ph1 > 0.1 * vdd) & (ph2 > 0.1 * vdd)):
-        found.append((stamp, "overlap"))
-    for stamp in intervals(t, after & (ph1b < level) & (ph1 < level)):
-        found.append((stamp, "ph1b_outside"))
-
-    # every edge of the swept input, swept or taken back: parks and starts
+    # every edge of the swept input, swept or taken back: parks and starts. RUN starts the
+    # clock at the first CLK fall after it; EN at the second, so that the comparator has decided
+    # (early_start: a PH1 fall less than a period minus SETUP after an EN rise). An EN edge a few
+    # ns after a CLK fall is still taken at that fall, since the sample window closes late.
     name = KINDS[kind][1]
+    later = 1 if name == "en" else 0
     for rising in (True, False):
         for edge in w.crossings(t, data[name], level, rising=rising):
             if edge < begin:
                 continue
             due = clock_falls[clock_falls > edge + SETUP]
-            if due.size == 0:
+            if due.size <= later:
                 continue
-            due = due[0]
+            if rising and later:
+                early = (ph1_falls > edge) & (ph1_falls < edge + PERIOD - SETUP)
+                found += [(stamp, "early_start") for stamp in ph1_falls[early]]
+            due = due[later] if rising else due[0]
             if rising:
                 if not np.any((ph1_falls > edge) & (ph1_falls <= due + LATENCY)):
                     found.append((edge, "no_start"))
@@ -146,9 +138,9 @@ def analyse(raw, vdd, kind, points):
     if edges.size != points:
         raise RuntimeError(f"{raw}: {edges.size} swept edges for {points} points")
 
-    # point k belongs to the CLK fall at 1.6 + 3k us and runs from 200 ns before it to 200 ns
-    # before point k+1's
-    nearest = clock_falls[1 + 3 * np.arange(points)]
+    # point k belongs to the CLK fall at 1.6 + spacing*k us and runs from 200 ns before it to
+    # 200 ns before point k+1's
+    nearest = clock_falls[1 + SPACING[name] * np.arange(points)]
     bounds = np.concatenate((nearest - 200e-9, [t[-1]]))
     found = faults(data, vdd, kind, begin=bounds[0])
     rows = []

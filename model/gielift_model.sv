@@ -89,6 +89,8 @@ module gielift_model #(
 
     // Retiming flip-flops, comparator and mux
     logic run_q = 1'b0;
+    logic en_first = 1'b0;
+    logic en_steady = 1'b0;
     logic en_q = 1'b0;
     logic trip_q = 1'b0;
     logic armed = 1'b0;
@@ -348,13 +350,16 @@ module gielift_model #(
     end
 
     // Clock driver: RUN and EN are retimed on CLK's falling edge, and the gate is CLK or not
-    // (RUN and EN), so a stopped clock parks with PH1 high and PH2 low.
+    // (RUN and EN), so a stopped clock parks with PH1 high and PH2 low. EN reaches the gate one
+    // CLK fall after the fall that took it, and only if it stayed high in between.
 
     always @(negedge clk) begin
         advance();
         follow_supply();
         if (ph1_high) diode();
-        en_q = en;
+        en_q = en_first && en_steady && en;
+        en_first = en;
+        en_steady = en;
         run_q = !trip_q;
         publish();
         if (en_q && run_q && ph1_high) begin
@@ -409,6 +414,8 @@ module gielift_model #(
         if (en) begin
             enable_time = now();
         end else begin
+            en_first = 1'b0;
+            en_steady = 1'b0;
             trip_q = 1'b0;
             armed = 1'b0;
             decision_planned = 1'b0;

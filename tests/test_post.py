@@ -25,8 +25,8 @@ def phase(t, starts, high_from, high_to):
 def pump_waves(t, bursts):
     """Phases that park PH1 high, with one kick (PH1 rising) at each burst time."""
     low = phase(t, bursts, -0.5e-6, 0.0)             # PH1 low for the half period before each kick
-    # a droop to 80% just after each kick, as the flying capacitors take their charge
-    droop = 0.2 * phase(t, bursts, 5e-9, 15e-9)
+    # a droop to 92% just after each kick, as the flying capacitors take their charge
+    droop = 0.08 * phase(t, bursts, 5e-9, 15e-9)
     ph1 = VDD * (1 - low - droop)
     ph2 = VDD * phase(t, bursts, -0.48e-6, -0.02e-6)
     lows = [1.75]
@@ -39,7 +39,9 @@ def pump_waves(t, bursts):
 
 
 def common(t, ph1, ph2, nodes):
-    waves = {"time": t, "xdut.ph1": ph1, "xdut.ph2": ph2, "xdut.ph1b": VDD - ph1}
+    # PH1B low (active) only while PH1 is near its rail, so nested inside PH1
+    waves = {"time": t, "xdut.ph1": ph1, "xdut.ph2": ph2,
+             "xdut.ph1b": np.where(ph1 > 0.95 * VDD, 0.0, VDD)}
     waves.update(nodes)
     # well selectors: each well at the higher of its switch's two nodes
     waves["xdut.xpump.g1"] = np.full_like(t, -1.0)
@@ -111,27 +113,111 @@ def test_clean_phases_have_no_faults(run_folder, raw_writer):
     assert post.figures("regulation", run_folder, VDD, 1e-6)["malformed_phases"] == 0
 
 
-def test_runt_phase_pulse_is_a_fault():
+def kinds(waves):
+    return [kind for _, kind in post.phase_faults(waves, VDD, begin=0.0)]
+
+
+def test_clean_record_has_no_fault_of_any_kind():
+    assert kinds(regulation_waves()) == []
+
+
+def test_short_phase_pulse_is_a_fault():
+    # a full 2 ns PH2 pulse while PH1 is high: short, and overlapping PH1
     waves = regulation_waves()
     t = waves["time"]
     waves["xdut.ph2"] = np.where((t > 50e-6) & (t < 50.002e-6), VDD, waves["xdut.ph2"])
-    assert post.malformed_phases(waves, VDD) == 1
+    assert sorted(kinds(waves)) == ["overlap", "short_ph2"]
+    assert post.malformed_phases(waves, VDD) == 2
+
+
+def test_runt_that_never_reaches_half_the_supply_is_a_fault():
+    # PH1 dips to 60% for 50 ns while high: no 50% crossing, so no short pulse either
+    waves = regulation_waves()
+    t = waves["time"]
+    dip = (t > 50e-6) & (t < 50.05e-6)
+    waves["xdut.ph1"] = np.where(dip, 0.6 * VDD, waves["xdut.ph1"])
+    waves["xdut.ph1b"] = np.where(dip, VDD, waves["xdut.ph1b"])
+    assert kinds(waves) == ["runt_ph1"]
+
+
+def test_runt_of_ph2_while_ph1_is_high_also_overlaps():
+    waves = regulation_waves()
+    t = waves["time"]
+    waves["xdut.ph2"] = np.where((t > 50e-6) & (t < 50.05e-6), 0.4 * VDD, waves["xdut.ph2"])
+    assert sorted(kinds(waves)) == ["overlap", "runt_ph2"]
+
+
+def test_overlapping_phases_are_a_fault():
+    # one PH2 pulse starts 20 ns before PH1 has fallen: long enough, but overlapping
+    waves = regulation_waves()
+    t = waves["time"]
+    kick = BURSTS[3]
+    waves["xdut.ph2"] = np.where((t > kick - 0.52e-6) & (t < kick - 0.47e-6), VDD, waves["xdut.ph2"])
+    assert kinds(waves) == ["overlap"]
+
+
+def test_ph1b_outside_ph1_is_a_fault():
+    waves = regulation_waves()
+    t = waves["time"]
+    kick = BURSTS[3]
+    waves["xdut.ph1b"] = np.where((t > kick - 0.3e-6) & (t < kick - 0.2e-6), 0.0, waves["xdut.ph1b"])
+    assert kinds(waves) == ["ph1b_outside"]
+
+
+def test_sweep_names_and_no_trip_checks():
+    # the clock driver's own record: short names, no TRIP or EN
+    waves = regulation_waves()
+    short = {"time": waves["time"], "ph1": waves["xdut.ph1"], "ph2": waves["xdut.ph2"],
+             "ph1b": waves["xdut.ph1b"], "clk": waves["clk"]}
+    names = {"ph1": "ph1", "ph2": "ph2", "ph1b": "ph1b", "clk": "clk"}
+    assert post.phase_faults(short, VDD, 0.0, names=names) == []
+    del short["ph1b"]
+    with pytest.raises(KeyError):
+        post.phase_faults(short, VDD, 0.0, names=names)
 
 
 def test_burst_away_from_a_clock_fall_is_a_fault():
-    assert post.malformed_phases(regulation_waves(clock_kicks=np.delete(BURSTS, 3)), VDD) == 1
+    assert kinds(regulation_waves(clock_kicks=np.delete(BURSTS, 3))) == ["late_fall"]
 
 
 def test_clock_still_running_a_period_after_trip_is_a_fault():
     # TRIP stays high through the next burst, whose PH1 fall and rise both count
     trips = TRIPS[:2] + [(TRIPS[2][0], TRIPS[3][1])] + TRIPS[4:]
-    assert post.malformed_phases(regulation_waves(trips=trips), VDD) == 2
+    assert kinds(regulation_waves(trips=trips)) == ["running", "running"]
 
 
 def test_clock_parked_two_periods_after_trip_fell_is_a_fault():
     trips = list(TRIPS)
     trips[4] = (trips[4][0], trips[4][1] - 3e-6)
-    assert post.malformed_phases(regulation_waves(trips=trips), VDD) == 1
+    assert kinds(regulation_waves(trips=trips)) == ["parked"]
+
+
+def enabled_waves(first_burst, stop_after=None):
+    """EN rises at 10.2 us with TRIP low throughout; the clock runs from first_burst (a PH1 fall
+    on each CLK fall) until stop_after, and is parked before and after."""
+    t = np.arange(0, 30e-6, STEP)
+    falls = np.arange(first_burst, stop_after or 30e-6, 1e-6) if first_burst else np.array([])
+    low = np.zeros_like(t, dtype=bool)
+    for fall in falls:
+        low |= (t >= fall) & (t < fall + 0.5e-6)
+    ph1 = np.where(low, 0.0, VDD)
+    clk_low = (np.mod(t, 1e-6) >= 0.99e-6) | (np.mod(t, 1e-6) < 0.49e-6)
+    return {"time": t, "xdut.ph1": ph1, "xdut.ph2": np.zeros_like(t), "xdut.ph1b": np.full_like(t, VDD),
+            "clk": np.where(clk_low, 0.0, VDD), "en": np.where(t >= 10.2e-6, VDD, 0.0),
+            "trip": np.zeros_like(t), "vdd": np.full_like(t, VDD)}
+
+
+def test_clock_started_at_the_second_clock_fall_after_enable_is_no_fault():
+    # CLK falls at 0.99 us past each whole us; the second after EN's rise is at 11.99 us
+    assert kinds(enabled_waves(11.995e-6)) == []
+
+
+def test_clock_that_never_starts_after_enable_is_a_fault():
+    assert kinds(enabled_waves(None)) == ["parked"]
+
+
+def test_clock_that_stops_with_trip_low_is_a_fault():
+    assert kinds(enabled_waves(11.995e-6, stop_after=20e-6)) == ["parked"]
 
 
 def test_parking_while_disabled_is_no_fault():
@@ -212,6 +298,25 @@ def test_an_enable_without_a_trip_fails():
     waves["trip"] = np.where(waves["time"] > 20e-6, 0.0, waves["trip"])
     with pytest.raises(MeasureError, match="no TRIP rise"):
         post.trip_levels(waves, VDD)
+
+
+def test_kicks_before_trip_counts_ph1_falls_between_the_last_enable_and_its_trip():
+    waves = enable_waves(5.05, 5.05)
+    t = waves["time"]
+    # PH1 parked high, with falls at 5 us (first enable, not counted), 25 and 26 us
+    low = ((t > 5e-6) & (t < 5.5e-6)) | ((t > 25e-6) & (t < 25.5e-6)) | ((t > 26e-6) & (t < 26.5e-6))
+    waves["xdut.ph1"] = np.where(low, 0.0, VDD)
+    assert post.kicks_before_trip(waves, VDD) == 2
+    waves["trip"] = np.where((t > 24e-6) & (t < 25.5e-6), VDD, waves["trip"])
+    assert post.kicks_before_trip(waves, VDD) == 0
+
+
+def test_kicks_before_trip_needs_a_trip_after_the_last_enable():
+    waves = enable_waves(5.05, 5.05)
+    waves["xdut.ph1"] = np.full_like(waves["time"], VDD)
+    waves["trip"] = np.where(waves["time"] > 20e-6, 0.0, waves["trip"])
+    with pytest.raises(MeasureError):
+        post.kicks_before_trip(waves, VDD)
 
 
 def test_startup_settling_at_the_wrong_voltage_gives_no_time(run_folder, raw_writer):

@@ -41,3 +41,30 @@ def test_a_missing_wave_fails():
     del waves["clk"]
     with pytest.raises(KeyError):
         sweep.faults(waves, VDD, "run_fall", begin=0.2e-6)
+
+
+def enabled_at(first_fall):
+    """EN rising at 2.3 us with the clock parked (PH1 high) until first_fall, then running."""
+    waves = driver_waves()
+    t = waves["time"]
+    waves["en"] = np.where(t >= 2.3e-6, VDD, 0.0)
+    parked = t < first_fall - 0.01e-6
+    waves["ph1"] = np.where(parked, VDD, waves["ph1"])
+    waves["ph2"] = np.where(parked, 0.0, waves["ph2"])
+    waves["ph1b"] = np.where(parked, VDD, waves["ph1b"])
+    return waves
+
+
+def test_en_starts_the_clock_at_the_second_clock_fall():
+    # CLK falls at 2.5 and 3.5 us after EN's rise: the clock is due at 3.5 us
+    assert sweep.faults(enabled_at(3.5e-6), VDD, "en_rise", begin=0.2e-6) == []
+
+
+def test_en_start_at_the_first_clock_fall_is_early():
+    kinds = [what for _, what in sweep.faults(enabled_at(2.5e-6), VDD, "en_rise", begin=0.2e-6)]
+    assert kinds == ["early_start"]
+
+
+def test_en_start_a_period_late_is_no_start():
+    kinds = [what for _, what in sweep.faults(enabled_at(4.5e-6), VDD, "en_rise", begin=0.2e-6)]
+    assert kinds == ["no_start"]

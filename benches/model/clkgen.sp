@@ -17,11 +17,11 @@ cph2 ph2 0 20p
 cph1b ph1b 0 0.3p
 
 * both latches hold a one, so the clock runs from the first edge
-.ic v(xdut.run_latch)={vdd} v(xdut.en_latch)={vdd}
+.ic v(xdut.run_store)=0 v(xdut.en_first)={vdd} v(xdut.en_second)={vdd} v(xdut.en_store3)=0
 
 .control
 save clk run en ph1 ph2 ph1b i(vdd)
-tran 0.2n 7.5u 0 1n
+tran 0.2n 9u 0 1n
 write clkgen.raw
 .endc
 .end

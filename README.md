@@ -69,13 +69,12 @@ start-up beside it. The datasheet, with every figure's run and source, is
 The pump core's own row comes from `signoff run signoff/gielift_pump.toml` (kind analog), which
 also holds the core's DRC (KLayout and Magic, no errors), LVS (matched) and extraction. The core is
 493.7 x 98.4 um (48,584 um2, reported only). The slow-clock rows run the regulation bench with a
-2 ns step limit, for the reason given in `doc/failures.rst`; the other benches run at 20 ns, which
-runs at 1 ns confirm (`doc/runs.rst`), and the re-enable bench places 0.2 ns steps after each
-enable. The whole circuit was run once at the corner crossings outside the four corners
-(`make crossings`) on the previous revision, where every row was met (`doc/runs.rst`). On this
-revision only the re-enable bench was run at a crossing (ss, 1.98 V, -40 C, low passives: 4.14 V
-largest gate voltage); `make crossings` has not been repeated with the new clock driver and pump
-discharge devices.
+2 ns step limit, for the reason given in `doc/failures.rst`. The other benches run at 20 ns, which
+runs at 1 ns over the mismatch set at tt, ss_cold and ff_hot confirm (`make mismatch-steps`,
+`doc/runs.rst`), and the start-up, test-mode and re-enable benches place breakpoints every 0.4 ns
+after each enable. The whole circuit was run once on this revision at seven corner crossings
+outside the four corners, among them sf at 1.62 V and 85 C and fs at 1.98 V and -40 C
+(`make crossings`), and every row was met there (`doc/runs.rst`).
 
 The sequencer's rows run once, at tt: its testbench and reset test in Icarus, and its flow, the
 stock sky130hd OpenROAD flow at a 1 us period timed at the slow (ss, 100 C, 1.60 V) and fast
@@ -103,7 +102,7 @@ and PH1 kicks of 10 to 70 mV take VHV back over the comparator's upper threshold
 
 | Cell | Ports | Schematic |
 |---|---|---|
-| `gielift_clkgen` | VDD VSS CLK EN RUN PH1 PH2 PH1B | `spice/gielift_clkgen.spice`: input inverters, EN and RUN latches written only while CLK is high, a CLK-fall delay ahead of the gate, NOR non-overlap with a res_high_po dead time, PH1B, tapered drivers |
+| `gielift_clkgen` | VDD VSS CLK EN RUN PH1 PH2 PH1B | `spice/gielift_clkgen.spice`: input inverters, static transmission-gate latches (RUN taken while CLK is high, EN passed through three so that the clock starts at the second CLK fall after EN rises), a CLK-fall delay ahead of the gate, NOR non-overlap with a res_high_po dead time, PH1B, tapered drivers |
 | `gielift_pump` | VDD VSS PH1 PH2 PH1B VHV | `spice/gielift_pump.spice`: five stages of 10 pF cap_mim_m3_1, switch, auxiliary inverter, well selectors, discharge devices (MD3 and MD5 gated from the node above) and gate-clamp diodes; output diode. Drawn by `layout/gielift_pump.tcl` (493.7 x 98.4 um) |
 | `gielift_divider` | VHV TAP VSS | `spice/gielift_divider.spice`: 20 x 1 MOhm res_xhigh_po units with dummies, 2.6 pF speed-up capacitor |
 | `gielift_comp` | VDD VSS EN INP INN TRIP | `spice/gielift_comp.spice`: resistor-biased NMOS pair with cross-coupled load, output stage held high while EN is low, so TRIP is low then and rises only on a decision |
@@ -147,6 +146,10 @@ The benches in `benches/` are plain ngspice decks on the whole circuit (`regulat
 `reenable`, `testmode`, `loadstep`). Their figures come from `python3 -m gielift.post BENCH`, which reads the
 run's waveforms: means and peak-to-peak over whole kick-to-kick limit cycles, switch drops at the
 end of each transfer, gate and junction stress over every pump device, VHV at TRIP's first rise
-after every enable, and a count of malformed clock phases (a PH1 or PH2 pulse under 400 ns, a PH1
-fall more than 100 ns after the last CLK fall, the clock still running a period after TRIP rose
-or still parked two periods after TRIP fell), which rows hold at 0.
+after every enable, and a count of malformed clock phases, which rows hold at 0. The count
+(`phase_faults` in `gielift/post.py`, which the clock driver's own sweep also calls) takes a PH1
+or PH2 pulse under 400 ns, a pulse that leaves a rail by 10% of VDD and turns back before half
+of it, PH1 and PH2 both above 10% of VDD, PH1B low while PH1 is low, a PH1 fall more than 100 ns
+after the last CLK fall, the clock still running a period after TRIP rose, and the clock parked
+while EN is high and TRIP is low (the first PH1 fall is due two periods after EN rises or TRIP
+falls, each next one a period after the last).
