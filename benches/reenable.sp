@@ -19,9 +19,10 @@ Gielift re-enable: regulating, disabled, discharged through the photodiode to re
 * flying capacitors that follow VHV down make that time depend on the corner and the pump. The
 * second pass regulates from the precharge, disables after regulate_periods and enables again
 * that long after the disable, rounded to 0.2 us after a CLK fall, as at the first enable.
-* With short_disable the first pass regulates instead and finds TRIP's first rise after
-* regulate_periods. The disable then starts 385 ns before the first CLK fall that comes a
-* period or more after that rise, so the comparator has stopped the pump and the loop is parked.
+* With short_disable the first pass regulates instead and finds TRIP's first rise after the
+* enable, the loop's first trip from the precharge. The disable then starts 385 ns before the
+* first CLK fall that comes a period or more after that rise, so the comparator has stopped the
+* pump and the loop is parked.
 .param finding=0
 .param t_disable={2.2u+regulate_periods*1u}
 .param t_reenable=300u
@@ -36,7 +37,7 @@ Gielift re-enable: regulating, disabled, discharged through the photodiode to re
 .csparam level={reenable_vhv}
 .csparam trip_level={vdd/2}
 .csparam short={short_disable}
-.csparam settled={2.2u+regulate_periods*1u}
+.csparam settled={2.2u+regulate_periods*1u*(1-short_disable)}
 
 xdut vdd 0 clk en vref test_en vhv atest trip gielift
 
@@ -116,7 +117,7 @@ if short = 0
   alterparam finding=0
   alterparam t_reenable = $reenable_time
 else
-  * TRIP's first rise after regulate_periods, regulating (CLK falls 1 ns after each whole us)
+  * TRIP's first rise after the enable, regulating (CLK falls 1 ns after each whole us)
   alterparam finding=1
   alterparam t_disable=1
   alterparam t_reenable=2

@@ -374,8 +374,9 @@ The production test uses the sequencer with the pump in test mode:
 A cold start with every node at 0 V and 1 uA counted 55 at tt, 75 at ss_cold, 65 at ss_hot and 44
 at ff_hot, the same with TEST_EN rising together with EN (CLK rising edges between EN's rise and
 TRIP's first rise in the start-up bench of the previous revision's CI sign-off, extraction; not
-counted again after the clock driver's retiming changed, which moved start-up by 2 to 6 us). The
-model's testbench counts 54 at tt. The mismatch run, other loads and the tester's own timing were
+counted again after the clock driver's retiming changed, which moved start-up by 2 to 6 us, nor
+after EN was admitted one CLK period later, which delays the first trip by one period). The
+model's testbench counts 55 at tt. The mismatch run, other loads and the tester's own timing were
 not run for the count, so the window is left to the test program; a window of 44 to 75 held the
 four corners of that revision with no margin.
 

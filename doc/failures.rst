@@ -115,20 +115,22 @@ The RUN latch flipped inside one 20 ns step at ff_hot and ss_cold
    through the input gate while the latch is open and through the feedback gate while it is
    closed, and every other node is an inverter or gate output, so no node floats whatever the
    clock. The 5 x 5 um MIM stays on each storage node. The mismatch comparison at 20 ns and 1 ns
-   at tt, ss_cold and ff_hot is in ``doc/runs.rst``.
+   at tt, ss_cold and ff_hot is in ``doc/runs.rst``, with no malformed phase at either limit.
+   These latches still flip inside one 20 ns step across a slow (30 ns) CLK edge, so the
+   slow-clock rows keep their 2 ns limit.
 
 A short disable let one burst through before the comparator decided
    At tt and 1 uA, regulated and parked, EN low for 300 ns and back 85 ns before a CLK fall held
    TRIP low for 562 ns, since TRIP is low while EN is and for the comparator's enable delay
    after it. RUN was high through that CLK-high window and both latches took it, so PH1 fell at
-   22.019 us, and the kick took VHV from 5.088 to 5.149 V (the re-enable bench's new short-disable
-   case, run on the previous driver). The driver now admits EN one CLK period later: three
+   the next CLK fall, and the kick took VHV from 5.091 to 5.151 V (the re-enable bench's new
+   short-disable case, run on the previous driver). The driver now admits EN one CLK period later: three
    latches in a row, open while CLK is high, low and high again, pass EN to the gate, so the clock
    starts at the second CLK fall after EN rises. The RUN latch then holds TRIP as it was close to
    a whole period after EN's rise, well after the comparator's first decision. EN low clears the
    first two latches at once, and the third follows in the next CLK-high window, so a disable
-   parks the clock as soon as before. The same case now starts no burst, and VHV peaks at 5.089 V. Start-up takes one
-   period longer, and the production test's count is one higher.
+   parks the clock as soon as before. The same case now starts no burst at any corner. Start-up
+   takes one period longer, and the production test's count is one higher.
 
 An EN latch lost its state as the next one opened
    In the first version of the three EN latches, each latch's own loop node drove the next
@@ -153,8 +155,8 @@ The short-disable case started from a discharged VHV
    The first version of the case found its disable time by stopping at TRIP high after the
    settling time, which caught a TRIP that had risen long before. VHV had then fallen to 5.020 V,
    below the comparator's upper threshold, and the comparator's first decision was to pump, so the
-   count read one burst that the loop needed. The case now waits for TRIP to fall and rise
-   again, and disables a period after that rise, from 5.089 V at tt.
+   count read one burst that the loop needed. The case now waits for the loop's first trip
+   after the enable and disables a period after that rise, from a VHV above the threshold.
 
 Pump core
 ---------

@@ -1023,12 +1023,18 @@ Mismatch set at three corners
    devices, so the samples are not the same circuits by number.
 
    The slow-clock case (30 ns CLK edges, 45% duty) at 20 ns made 14 / 1 / 8 malformed phases (tt,
-   ss_cold, ff_hot), and none at 1 ns. A 20 ns step across a slow CLK edge still flips a latch, as
-   with every latch tried before, so the slow-clock rows keep their 2 ns limit.
+   ss_cold, ff_hot), and none at 1 ns. Read with ``phase_faults`` and rerun with the latch nodes
+   saved, each fault followed one step of 3.6 to 7.1 ns ending 10 to 22 ns into a slow CLK rise,
+   in which a storage node (of the RUN latch, or of one of the EN latches) changed state while its
+   latch was closed. PH1 then fell for 2.8 to 7.9 ns, and at ss_cold one burst period was skipped.
+   The tt deck rerun at 2 ns and 1 ns showed no such flip. A 20 ns step across a slow CLK edge
+   still flips a latch, as with every latch tried before, so the slow-clock rows keep their 2 ns
+   limit.
 
 CPU per simulated microsecond
-   The nominal sample's deck of each 20 ns run folder, rerun under ``/usr/bin/time`` (user plus
-   system CPU, 100 us simulated), with 11 to 13 other simulations running on the 8-core machine:
+   Sample 1's deck of each run folder, rerun under ``/usr/bin/time`` (user plus system CPU, 100 us
+   simulated), the three corners of a setting together with two to four other simulations on the
+   8-core machine. The reruns gave exactly the figures of the mismatch runs.
 
    .. list-table::
       :header-rows: 1
@@ -1036,68 +1042,74 @@ CPU per simulated microsecond
       * - Setting
         - tt (s per us)
         - ss_cold (s per us)
-        - Mean VHV at tt, against 1 ns (V)
+        - ff_hot (s per us)
       * - 20 ns
-        - 0.48
-        - 0.50
-        - 5.0253 / 5.0264
+        - 0.28
+        - 0.33
+        - 0.27
       * - 20 ns with ``.option trtol=1``
-        - 0.93
-        - 1.05
-        - 5.0258 / 5.0264
+        - 0.56
+        - 0.64
+        - 0.50
       * - 1 ns
-        - 2.20
-        - 2.29
-        -
+        - 1.58
+        - 1.70
+        - 1.67
 
-   ``.option trtol=1``, which ngspice takes by itself once a deck holds an XSPICE device, about
-   doubles the CPU of a 20 ns run and moves the mean by 0.5 mV at tt and 2.0 mV at ss_cold, with
-   no malformed phase either way. Its largest gate voltage read 3.543 V at tt against 3.680 V
-   without it and 3.693 V at 1 ns, so a bench that gains an XSPICE device must be compared again
-   before its gate figures are trusted. The ff_hot decks were not rerun for CPU.
+   The nominal decks at tt and ss_cold, rerun the same way with 11 to 13 other simulations on the
+   machine, took 0.48 and 0.50 s per us at 20 ns, 0.93 and 1.05 at 20 ns with trtol=1, and 2.20
+   and 2.29 at 1 ns, so the load adds about 40% to each figure.
+
+   ``.option trtol=1``, which ngspice takes by itself once a deck holds an XSPICE device (these
+   decks have none and run at the default of 7), was also run over the whole mismatch set at
+   20 ns at ss_cold and ff_hot. It made no malformed phase and brought the switch drops within
+   0.13 mV of the 1 ns figures, but its means were no closer to 1 ns (up to 6.0 mV off at ss_cold,
+   1.9 mV at ff_hot), and its largest gate voltage read 0.12 to 0.18 V low in every run (3.195 V
+   at ss_cold against 3.314 to 3.323 V at 1 ns, 3.543 V against 3.693 V at tt in sample 1). It
+   doubles the CPU and is not used. A bench that gains an XSPICE device must be compared again
+   before its gate figures are trusted.
 
 Short disable from a regulated VHV
-   The re-enable bench's short-disable case (``--at short_disable=1``): regulating at 1 uA, EN low
-   for 300 ns from 385 ns before the first CLK fall a period or more after a TRIP rise, so EN comes
-   back 85 ns before that fall. At tt the previous driver let one burst through: TRIP was low for
-   562.3 ns, PH1 fell at 22.019 us and the kick took VHV from 5.088 to 5.149 V. The present driver
-   starts no burst, and VHV peaks at 5.089 V. Present driver, bursts started before TRIP's first
-   rise after the enable, at the bench's 20 ns step (CI sign-off) and at 1 ns:
+   The re-enable bench's short-disable case (``--at short_disable=1``): regulating at 1 uA from the
+   precharge, EN low for 300 ns from 385 ns before the first CLK fall that comes a period or more
+   after the loop's first trip, so EN comes back 85 ns before that fall. Run on the previous driver
+   at tt (a copy of the project with the previous clock driver's netlist), the case let one burst
+   through: TRIP was low for 562.2 ns, PH1 fell at 7.019 us and the kick took VHV from 5.091 to
+   5.151 V. The present driver starts no burst at any corner (``signoff sim
+   signoff/gielift.toml reenable --corner tt,ss_cold,ss_hot,ff_hot --at short_disable=1 --at
+   reenable_vhv=2 --at test_with_en=0``, and the same with ``--at step_limit=1e-9``):
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
         - Bursts before the first decision, 20 / 1 ns
-        - VHV at the re-enable, 1 ns (V)
-        - VHV at TRIP's first rise after it, 1 ns (V)
+        - VHV at the re-enable, 20 / 1 ns (V)
         - Malformed phases, 20 / 1 ns
       * - tt
-        - SHORT20_tt / 0
-        - 5.089
-        - 5.087
-        - SHORTM_tt / 0
+        - 0 / 0
+        - 5.081 / 5.081
+        - 0 / 0
       * - ss_cold
-        - SHORT20_ss_cold / 0
-        - 5.043
-        - 5.058
-        - SHORTM_ss_cold / 0
+        - 0 / 0
+        - 5.055 / 5.055
+        - 0 / 0
       * - ss_hot
-        - SHORT20_ss_hot / 0
-        - 5.051
-        - 5.077
-        - SHORTM_ss_hot / 0
+        - 0 / 0
+        - 5.084 / 5.084
+        - 0 / 0
       * - ff_hot
-        - SHORT20_ff_hot / 0
-        - 5.130
-        - 5.128
-        - SHORTM_ff_hot / 0
+        - 0 / 0
+        - 5.092 / 5.092
+        - 0 / 0
 
    At every corner VHV was above the comparator's upper threshold at the re-enable, so its first
    decision was a trip. The row ``reenable_first_decision`` counts PH1 falls between EN's rise and
    that trip. A disable from a VHV below the threshold would make the first decision "pump", and
    the row would then count a burst that the loop needs, so the case disables a period after a
-   TRIP rise.
+   TRIP rise. A first version of the case disabled after ten periods of regulation and cost about
+   four times the CPU. On it the previous driver likewise let a burst through (PH1 at 22.019 us,
+   VHV from 5.088 to 5.149 V at tt), and the present one did not.
 
 Gate stress windows in the start-up and test-mode benches
    Both benches now place breakpoints every 0.4 ns over the first clock edges after each enable

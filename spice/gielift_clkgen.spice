@@ -51,8 +51,9 @@ C5 sample VSS 10f
 * gate while open and through the feedback gate while closed, and every other node is an inverter
 * or gate output, so no node floats whatever the clock. The stack latches before them had
 * floating stack nodes that an input edge moved, and ngspice flipped a pair inside one long step
-* while both stacks were off (doc/failures.rst). The 5 x 5 MIM on each storage node makes any
-* flip a charge that the step control refuses.
+* while both stacks were off (doc/failures.rst). The 5 x 5 MIM on each storage node raises the
+* charge of a flip, but a 20 ns step across a slow (30 ns) CLK edge can still flip a latch, so
+* the slow-clock rows run at 2 ns.
 
 * RUN input inverter
 XM21 run_d_n RUN VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0
