@@ -135,7 +135,7 @@ in ``doc/runs.rst``.
      - 1 uA
      - 5.005
      - 5.025
-     - 5.047
+     - 5.048
      - V
      - extraction, CI sign-off (regulation)
    * - Mean VHV
@@ -147,43 +147,43 @@ in ``doc/runs.rst``.
      - extraction, CI sign-off (regulation)
    * - Mean VHV, mismatch
      - tt, 0 and 1 uA, 16 samples
-     - 5.000
+     - 4.971
      -
-     - 5.054
+     - 5.075
      - V
      - extraction, CI sign-off (regulation)
    * - Ripple
      - 0 to 1 uA
      - 100.3
-     - 149.7
-     - 183.0
+     - 149.6
+     - 183.1
      - mV pp
      - extraction, CI sign-off (regulation)
    * - Load step
      - 0 to 1 uA and back, 100 ns edges
-     - 122.6
+     - 123.2
      - 167.9
-     - 189.1
+     - 188.9
      - mV pp
      - extraction, CI sign-off (loadstep)
    * - Start-up to 98% of the final mean
      - 1 uA, from EN's rise
-     - 44.6
-     - 56.5
-     - 77.5
+     - 45.6
+     - 57.5
+     - 78.5
      - us
      - extraction, CI sign-off (startup)
    * - VHV at TRIP's first rise
      - after enable, TEST_EN low or rising with EN
-     - 5.045
-     - 5.088
-     - 5.088
+     - 5.064
+     - 5.085
+     - 5.115
      - V
      - extraction, CI sign-off (startup)
    * - Supply current
      - 1 uA, tt
      -
-     - 10.91
+     - 10.92
      -
      - uA
      - extraction, CI sign-off (regulation)
@@ -196,37 +196,37 @@ in ``doc/runs.rst``.
      - extraction, CI sign-off (regulation)
    * - Switch drop at the end of transfer
      - 1 uA, in regulation
-     - 0.81
-     - 0.81
-     - 1.54
+     - 0.79
+     - 0.79
+     - 1.58
      - mV
      - extraction, CI sign-off (regulation)
    * - ATEST against VHV/5
      - test mode, 10 pF and 1 GOhm
-     - -0.372
+     - -0.367
      - -0.203
-     - -0.150
+     - -0.175
      - %
      - extraction, CI sign-off (testmode)
    * - Largest gate voltage
      - regulation / start-up / test-mode entry
      -
-     - 3.68 / 3.86 / 3.68
-     - 4.02 / 4.02 / 4.02
+     - 3.68 / 3.85 / 3.68
+     - 4.01 / 4.05 / 4.02
      - V
      - extraction, CI sign-off
    * - Largest gate voltage
      - disable, discharge to 2 V or 4 V and re-enable, 0.2 ns steps after each enable
      -
      - 3.75
-     - 4.01
+     - 4.02
      - V
      - extraction, CI sign-off (reenable)
    * - VHV at TRIP's first rise
      - each re-enable from 2 V or 4 V, TEST_EN low or rising with EN
-     - 5.034
-     - 5.085
-     - 5.109
+     - 5.058
+     - 5.080
+     - 5.105
      - V
      - extraction, CI sign-off (reenable)
    * - Open-loop VHV
@@ -259,9 +259,9 @@ in ``doc/runs.rst``.
      - schematic, CI sign-off (model fit)
    * - Clock gating latency
      - CLK fall to the first PH2 after RUN rises
-     - 34.6
-     - 35.6
-     - 51.8
+     - 34.7
+     - 36.0
+     - 52.1
      - ns
      - schematic, CI sign-off (model fit)
    * - Dead time between phases
@@ -345,8 +345,8 @@ Operating modes
      - The clock runs from the second CLK fall after EN's rise, so the comparator has decided
        before the first kick, and a short disable from a regulated VHV starts no burst. The pump
        raises VHV by about 12 pC a period until
-       the tap passes the comparator's upper threshold, 42.5 to 71.5 us after enable at 1 uA.
-       TRIP's first rise comes at 5.06 to 5.11 V.
+       the tap passes the comparator's upper threshold, 47.6 to 81.6 us after enable at 1 uA.
+       TRIP's first rise comes at 5.06 to 5.12 V.
    * - Regulation
      - EN high
      - TRIP high stops the clock before its next PH1 kick, and the tap's decay through the
@@ -412,28 +412,28 @@ runs the model and a 160 us transistor start-up of the whole circuit at the same
      - Final mean, transistors / model (V)
      - Open-loop VHV at 1.62 V, 1 uA (V)
    * - tt
-     - 56.54
-     - 56.51
-     - 0.05
-     - 5.029 / 5.028
+     - 57.54
+     - 57.51
+     - 0.06
+     - 5.028 / 5.026
      - 7.96
    * - ss_cold
-     - 77.53
-     - 76.52
-     - 1.30
-     - 5.009 / 5.012
+     - 78.52
+     - 77.52
+     - 1.28
+     - 5.008 / 5.011
      - 7.64
    * - ss_hot
-     - 65.72
-     - 65.53
-     - 0.30
-     - 5.010 / 5.008
+     - 66.73
+     - 66.53
+     - 0.31
+     - 5.008 / 5.006
      - 8.10
    * - ff_hot
-     - 44.60
-     - 44.52
-     - 0.18
-     - 5.045 / 5.031
+     - 45.57
+     - 46.50
+     - 2.06
+     - 5.030 / 5.045
      - 8.20
 
 The specification allows 15% on start-up and asks at least 6.0 V open loop. The model leaves out

@@ -36,29 +36,30 @@ start-up beside it. The datasheet, with every figure's run and source, is
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Mean VHV, 1 uA (V) | 4.8 to 5.2 | 5.025 | 5.007 | 5.005 | 5.047 | met |
+| Mean VHV, 1 uA (V) | 4.8 to 5.2 | 5.025 | 5.007 | 5.005 | 5.048 | met |
 | Mean VHV, 0 uA (V) | 4.8 to 5.2 | 5.040 | 5.024 | 5.019 | 5.012 | met |
-| Mean VHV over 16 mismatch samples, 0 and 1 uA (V) | 4.8 to 5.2 | 5.000 to 5.054 | | | | met |
-| Start-up, enable to 98% of the final mean (us) | at most 200 | 56.5 | 77.5 | 65.6 | 44.6 | met |
-| Ripple, worst of 0 and 1 uA (mV) | at most 250 | 149.7 | 106.9 | 113.9 | 183.0 | met |
-| Load step 0 to 1 uA and back (mV peak-to-peak) | at most 250 | 167.9 | 122.6 | 150.3 | 189.1 | met |
-| Switch drop at the end of transfer, 1 uA (mV) | at most 300 | 0.81 | 1.13 | 1.54 | 1.23 | met |
+| Mean VHV over 16 mismatch samples, 0 and 1 uA (V) | 4.8 to 5.2 | 4.971 to 5.075 | | | | met |
+| Start-up, enable to 98% of the final mean (us) | at most 200 | 57.5 | 78.5 | 66.7 | 45.6 | met |
+| Ripple, worst of 0 and 1 uA (mV) | at most 250 | 149.6 | 106.9 | 113.9 | 183.1 | met |
+| Load step 0 to 1 uA and back (mV peak-to-peak) | at most 250 | 167.9 | 123.2 | 150.3 | 188.9 | met |
+| Switch drop at the end of transfer, 1 uA (mV) | at most 300 | 0.79 | 1.15 | 1.58 | 1.23 | met |
 | Switch drop, pump core alone near 5 V (mV) | at most 300 | 1.03 | 1.04 | 1.15 | 1.03 | met |
-| Supply current, 1 uA (uA) | at most 25 | 10.91 | | | | met |
-| ATEST against VHV/5 (%) | -1 to 1 | -0.203 | -0.150 | -0.265 | -0.372 | met |
-| Largest gate voltage in regulation (V) | at most 5 | 3.68 | 3.30 | 3.29 | 4.02 | met |
-| Largest gate voltage in start-up, TEST_EN low and with EN (V) | at most 5 | 3.86 | 3.51 | 3.52 | 4.02 | met |
-| Largest gate voltage entering test mode (V) | at most 5 | 3.68 | 3.30 | 3.29 | 4.02 | met |
-| Largest gate voltage through a re-enable from 2 V and 4 V, 0.2 ns steps (V) | at most 4.5 (own) | 3.75 | 3.45 | 3.41 | 4.01 | met |
-| VHV at TRIP's first rise after enable (V) | 4.8 to 5.2 | 5.088 | 5.065 | 5.066 | 5.046 | met |
-| VHV at TRIP's first rise, TEST_EN with EN (V) | 4.8 to 5.2 | 5.088 | 5.065 | 5.067 | 5.045 | met |
-| VHV at TRIP's first rise after each re-enable from 2 V and 4 V, worst (V) | 4.8 to 5.2 | 5.085 | 5.068 | 5.075 | 5.109 | met |
-| The same with TEST_EN rising with EN (V) | 4.8 to 5.2 | 5.085 | 5.058 | 5.075 | 5.109 | met |
+| Supply current, 1 uA (uA) | at most 25 | 10.92 | | | | met |
+| ATEST against VHV/5 (%) | -1 to 1 | -0.203 | -0.175 | -0.265 | -0.367 | met |
+| Largest gate voltage in regulation (V) | at most 5 | 3.68 | 3.31 | 3.29 | 4.01 | met |
+| Largest gate voltage in start-up, TEST_EN low and with EN, 0.4 ns breakpoints after enable (V) | at most 5 | 3.85 | 3.40 | 3.47 | 4.05 | met |
+| Largest gate voltage entering test mode (V) | at most 5 | 3.68 | 3.32 | 3.28 | 4.02 | met |
+| Largest gate voltage through a re-enable from 2 V and 4 V, 0.2 ns steps (V) | at most 4.5 (own) | 3.75 | 3.45 | 3.40 | 4.02 | met |
+| VHV at TRIP's first rise after enable (V) | 4.8 to 5.2 | 5.085 | 5.066 | 5.064 | 5.114 | met |
+| VHV at TRIP's first rise, TEST_EN with EN (V) | 4.8 to 5.2 | 5.085 | 5.067 | 5.064 | 5.115 | met |
+| VHV at TRIP's first rise after each re-enable from 2 V and 4 V, worst (V) | 4.8 to 5.2 | 5.080 | 5.058 | 5.077 | 5.105 | met |
+| The same with TEST_EN rising with EN (V) | 4.8 to 5.2 | 5.079 | 5.058 | 5.084 | 5.105 | met |
+| Bursts before the comparator's first decision after a 300 ns disable from a regulated VHV | 0 (own) | 0 | 0 | 0 | 0 | met |
 | Malformed clock phases, every whole-circuit bench and the mismatch run | 0 | 0 | 0 | 0 | 0 | met |
-| Mean VHV, 1 uA, clock of 30 ns edges and 45% duty (V) | 4.8 to 5.2 | 5.023 | 5.008 | 5.011 | 5.048 | met |
-| Ripple, 1 uA, clock of 30 ns edges and 45% duty (mV) | at most 250 | 148.6 | 105.1 | 154.5 | 182.3 | met |
+| Mean VHV, 1 uA, clock of 30 ns edges and 45% duty (V) | 4.8 to 5.2 | 5.023 | 5.006 | 5.011 | 5.049 | met |
+| Ripple, 1 uA, clock of 30 ns edges and 45% duty (mV) | at most 250 | 141.0 | 106.0 | 154.4 | 182.5 | met |
 | Power efficiency, 1 uA (%, stretch) | at least 20 | 25.6 | | | | met |
-| Model start-up against the transistors (%) | at most 15 | 0.05 | 1.30 | 0.30 | 0.18 | met |
+| Model start-up against the transistors (%) | at most 15 | 0.06 | 1.28 | 0.31 | 2.06 | met |
 | Largest switch loss in the model's fit (mV) | at most 300 | 1.01 | 1.01 | 1.50 | 1.00 | met |
 | Open-loop VHV at 1.62 V and 1 uA, model (V, stretch) | at least 6.0 | 7.96 | 7.64 | 8.10 | 8.20 | met |
 | Sequencer testbench failures, reset unknowns | 0, 0 | 0, 0 | | | | met |
@@ -89,8 +90,14 @@ unit too low (caught by `vhv_typical`), stage 2's pull-down drawn on VSS (caught
 `sequencer_bench`).
 
 `.ci/run` on a clean clone of this revision's circuits ended in `SIGNOFF PASS` for both
-configurations with all four faults caught. It took 22.5 minutes on 8 cores (140 CPU-minutes). A release run was not made, since the pending list is not
-empty.
+configurations with all four faults caught. It took 31.4 minutes on 8 cores and 182.5 CPU-minutes,
+over the project's budget of 30 minutes and 180 CPU-minutes (the previous revision took 22.5
+minutes and 140 CPU-minutes). The new short-disable rows account for about 6 of the 209 run-minutes
+of the whole-circuit benches, and where the rest of the increase comes from has not been traced.
+The re-enable bench takes 74 of those minutes, most of them under breakpoints every 5 ns wherever
+the clock runs, which were added for the earlier stack latches. Dropping them needs a 1 ns
+comparison of the re-enable bench at every corner first, which has not been run. A release run was
+not made, since the pending list is not empty.
 
 ![VHV and the clock's bursts at tt with 1 uA](doc/regulation_tt.png)
 
