@@ -17,7 +17,7 @@ import numpy as np
 
 from . import waves as w
 from .noise import CORNERS, corner_header
-from .post import phase_faults
+from .post import PERIOD, phase_faults
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,7 +29,6 @@ KINDS = {"run_fall": (1, "run", False), "run_rise": (2, "run", True),
 # CLK periods from one point to the next: the driver admits an EN rise one period later than a
 # RUN rise, so the EN points are one period further apart (as the bench's spacing parameter)
 SPACING = {"run": 3, "en": 4}
-PERIOD = 1e-6
 FIRST = -20e-9
 INCREMENT = 0.5e-9
 POINTS = 161

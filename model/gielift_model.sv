@@ -90,7 +90,6 @@ module gielift_model #(
     // Retiming flip-flops, comparator and mux
     logic run_q = 1'b0;
     logic en_first = 1'b0;
-    logic en_steady = 1'b0;
     logic en_q = 1'b0;
     logic trip_q = 1'b0;
     logic armed = 1'b0;
@@ -357,9 +356,8 @@ module gielift_model #(
         advance();
         follow_supply();
         if (ph1_high) diode();
-        en_q = en_first && en_steady && en;
+        en_q = en_first && en;
         en_first = en;
-        en_steady = en;
         run_q = !trip_q;
         publish();
         if (en_q && run_q && ph1_high) begin
@@ -415,7 +413,6 @@ module gielift_model #(
             enable_time = now();
         end else begin
             en_first = 1'b0;
-            en_steady = 1'b0;
             trip_q = 1'b0;
             armed = 1'b0;
             decision_planned = 1'b0;
