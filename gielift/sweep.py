@@ -106,13 +106,15 @@ def faults(data, vdd, kind, begin):
         for edge in w.crossings(t, data[name], level, rising=rising):
             if edge < begin:
                 continue
+            # a rising EN is due at the second CLK fall, every other edge at the first
+            index = later if rising else 0
             due = clock_falls[clock_falls > edge + SETUP]
-            if due.size <= later:
+            if due.size <= index:
                 continue
             if rising and later:
                 early = (ph1_falls > edge) & (ph1_falls < edge + PERIOD - SETUP)
                 found += [(stamp, "early_start") for stamp in ph1_falls[early]]
-            due = due[later] if rising else due[0]
+            due = due[index]
             if rising:
                 if not np.any((ph1_falls > edge) & (ph1_falls <= due + LATENCY)):
                     found.append((edge, "no_start"))
