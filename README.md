@@ -69,13 +69,16 @@ start-up beside it. The datasheet, with every figure's run and source, is
 
 The pump core's own row comes from `signoff run signoff/gielift_pump.toml` (kind analog), which
 also holds the core's DRC (KLayout and Magic, no errors), LVS (matched) and extraction. The core is
-493.7 x 98.4 um (48,584 um2, reported only). The slow-clock rows run the regulation bench with a
-2 ns step limit, for the reason given in `doc/failures.rst`. The other benches run at 20 ns, which
-runs at 1 ns over the mismatch set at tt, ss_cold and ff_hot confirm (`make mismatch-steps`,
-`doc/runs.rst`), and the start-up, test-mode and re-enable benches place breakpoints every 0.4 ns
-after each enable. The whole circuit was run once on this revision at seven corner crossings
-outside the four corners, among them sf at 1.62 V and 85 C and fs at 1.98 V and -40 C
-(`make crossings`), and every row was met there (`doc/runs.rst`).
+493.7 x 98.4 um (48,584 um2, reported only). The slow-clock rows run the regulation bench with a 2
+ns step limit, for the reason given in `doc/failures.rst`, and the other rows run at 20 ns. Runs at
+1 ns over the regulation bench's mismatch set at tt, ss_cold and ff_hot confirm both limits there
+(`make mismatch-steps`, `doc/runs.rst`), and the re-enable bench's short-disable case was confirmed
+at 1 ns at all four corners. The start-up and test-mode benches were compared at 1 ns at tt only,
+and the load-step bench and the re-enable bench's long cases not on this revision, so their 20 ns
+figures are not yet confirmed at ss_cold and ff_hot. The start-up, test-mode and re-enable benches
+place breakpoints every 0.4 ns after each enable. The whole circuit was run once on this revision
+at seven corner crossings outside the four corners, among them sf at 1.62 V and 85 C and fs at 1.98
+V and -40 C (`make crossings`), and every row was met there (`doc/runs.rst`).
 
 The sequencer's rows run once, at tt: its testbench and reset test in Icarus, and its flow, the
 stock sky130hd OpenROAD flow at a 1 us period timed at the slow (ss, 100 C, 1.60 V) and fast
