@@ -202,7 +202,7 @@ in ``doc/runs.rst``.
      - mV
      - extraction, CI sign-off (regulation)
    * - ATEST against VHV/5
-     - test mode, 10 pF and 1 GOhm
+     - test mode, 10 pF and 1 GOhm, settled (production test, step 5)
      - -0.367
      - -0.203
      - -0.175
@@ -320,7 +320,10 @@ own limits, and nothing outside them is characterised.
      - 6.0 V
      - the highest VHV run in regulation (VREF = 1.2 V). The open loop reaches 7.7 to 8.2 V at
        1.62 V and 9.5 V at 1.8 V with no load (model), so VREF must stay at or below 1.2 V
-       whenever EN is high.
+       whenever EN is high. A VDD loss while VHV is charged also breaks this rating when VDD
+       returns, if VREF falls with VDD, because the mux's PMOS switches, with their gates and
+       n-wells at 0 V, pull the tap toward VREF while VDD is off, and the pump then runs open
+       loop until the divider has recharged the tap.
    * - Gate to source, drain or bulk of any pump device
      - 5.0 V
      - the specification's limit; 4.25 V is the largest seen (start-up at ff_hot)
@@ -367,7 +370,13 @@ The production test uses the sequencer with the pump in test mode:
    at 1 MHz it is the time to the first trip in microseconds, and it stops at 255.
 4. PASS is high while DONE is high and WIN_LO <= COUNT <= WIN_HI. A pump that never trips leaves
    DONE and PASS low.
-5. Read ATEST against VREF: it is VHV/5 within -0.24 to -0.16 % over the corners.
+5. Let ATEST settle, then read it against VREF. After the fast start-up ramp the tap is held
+   below VHV/5 by the speed-up capacitor against the tap's capacitance, and it recovers only
+   through the divider's resistance, far more slowly than the three CLK periods to DONE. A
+   reading taken at DONE after a cold start can fail the specification's 1% limit. The
+   characteristics table gives ATEST against VHV/5 as the testmode bench reads it, over the limit
+   cycles 70 to 170 us after the changeover, with VHV precharged to 4.95 V and the tap at VHV/5.
+   The wait that a cold start needs was not characterised.
 6. Drop EN. The sequencer clears COUNT, DONE and PASS three CLK edges later and is ready for the
    next test.
 

@@ -328,3 +328,22 @@ own numbers.
      - The mismatch set at 20 ns and 1 ns at tt, ss_cold and ff_hot (``make mismatch-steps``,
        ``doc/runs.rst``), and the rows ``phases_regulation`` at every corner and
        ``phases_mismatch`` at tt.
+
+Findings on the datasheet
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ATEST read at DONE after a cold start can miss VHV/5 by over 1%. A VDD loss with VREF
+       lets the pump run open loop past the VHV rating.
+     - minor
+     - The datasheet's production test and ratings say so.
+     - None.

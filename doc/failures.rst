@@ -259,6 +259,14 @@ First trip with TEST_EN and EN together, 0.5 mV over at ss_cold
    at ss_cold, schematic pump, ``signoff sim signoff/gielift.toml startup --corner ss_cold --at
    test_with_en=1``), and the sequencer's count no longer depends on the tester's load.
 
+ATEST read before it had settled
+   The datasheet's production test read ATEST right after DONE, three CLK periods after the first
+   trip. After a cold start the tap is then still below VHV/5, held there by the speed-up capacitor
+   against the tap's capacitance, and it recovers only through the divider's resistance, so such a
+   reading can miss the 1% limit. The testmode bench did not show it, because it starts from a
+   precharged VHV with the tap at VHV/5. Step 5 of the production test now lets ATEST settle first
+   and names the window of the characterised figure.
+
 An operating point at 0 V ran away in res_xhigh_po
    The start-up bench started from an operating point with every source at 0 V. With 2 uA of
    photocurrent at ss_cold that operating point printed ``5.61255e+174, 2 out of range for ^``
