@@ -93,11 +93,12 @@ unit too low (caught by `vhv_typical`), stage 2's pull-down drawn on VSS (caught
 `sequencer_bench`).
 
 `.ci/run` on a clean clone of this revision beside the project ended in `SIGNOFF PASS` for both
-configurations, lock check included, with all four faults caught. It took 33.3 minutes on 8 cores
-and 183.1 CPU-minutes (an earlier clean clone with nothing beside it, 31.4 minutes and 182.5
-CPU-minutes), over the project's budget of 30 minutes and 180 CPU-minutes (the previous revision
-took 22.5 minutes and 140 CPU-minutes). The new short-disable rows account for about 6 of the 209
-run-minutes of the whole-circuit benches, and where the rest of the increase comes from has not
+configurations, lock check included, with all four faults caught. It took 31.4 minutes on 8 cores
+and 212.5 CPU-minutes, over the project's budget of 30 minutes and 180 CPU-minutes. The same
+circuits and benches took 33.3 minutes and 183.1 CPU-minutes in an earlier clean clone, so the CPU
+time differed by 16% between two runs of the same work, and the revision before the clock driver's
+rework took 22.5 minutes and 140 CPU-minutes. The new short-disable rows account for about 6 of the
+209 run-minutes of the whole-circuit benches, and where the rest of the increase comes from has not
 been traced. The re-enable bench takes 74 of those minutes, most of them under breakpoints every 5
 ns wherever the clock runs, which were added for the earlier stack latches. Dropping them needs a 1
 ns comparison of the re-enable bench at every corner first, which has not been run. A release run
